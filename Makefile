@@ -1,0 +1,43 @@
+# emmer-comp: build and sign off the default regulator
+
+PYTHON ?= python3.11
+VENV ?= .venv
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+BIN := $(VENV)/bin
+CELLS := ldo_pass ldo_cmim
+TABLE := ldo/devices.toml
+STAMP := $(VENV)/.installed
+
+.PHONY: all build netlist layout signoff test netlist-commit clean
+
+all: signoff
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+build: netlist layout
+
+netlist: $(STAMP)
+	$(BIN)/emmer netlist --table $(TABLE) --out build/netlist $(CELLS)
+
+layout: $(STAMP)
+	$(BIN)/emmer layout --table $(TABLE) --out build/gds $(CELLS)
+
+signoff: build
+	signoff run signoff/ldo.toml
+
+test: $(STAMP)
+	$(BIN)/python -m pytest -q
+
+# Rewrite the committed netlists after a change of the device table
+netlist-commit: $(STAMP)
+	$(BIN)/emmer netlist --table $(TABLE) --out ldo $(CELLS)
+
+clean:
+	rm -rf build

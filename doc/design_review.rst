@@ -1,0 +1,292 @@
+Design review
+=============
+
+The regulator is a capacitor-free 10 mA LDO on SKY130 (1.2 V to 1.5 V in,
+1.0 V out) built from nfet_01v8_lvt and pfet_01v8_lvt devices, with the
+circuit of Section IV of "A 50-mA 1-nF Low-Voltage Low-Dropout Voltage
+Regulator for SoC Applications" (Giustolisi, Palumbo and Spitale, ETRI
+Journal, 2010), cited below as the reference paper. The plan was reviewed once
+before design work, and the table below holds the findings R1 to R7 of that
+review with the test or run that covers each.
+
+So far only the repository, CI, the laygo2 technology, the pass-device cell
+ldo_pass (placeholder of W = 2400 um, L = 1 um) and the 20 pF MIM cell
+ldo_cmim are built. The regulator, the sizing tool and the benches are not, so
+for most findings the covering test is not written yet. It is named in the
+table by its signoff row or sizing constraint, and a later issue fills it in.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Mp of 1200/0.35 um with its gate at VIN leaks 51 uA (tt) to 500 uA
+       (fs) at 125 C and 1.5 V, against a 15 uA sink, so VOUT rises and iq
+       fails at no load.
+     - High
+     - Sizing checks the off-current of Mp at fs and ff, 125 C and 1.5 V
+       with the gate at the highest EA output, and picks L from leakage
+       against drive. The leakage enters the current budget and C_o1. The EA
+       output must reach VIN, and the M32 sink absorbs the leakage.
+     - Not written yet. The Mp off-current check of ``emmer size``
+       (emmer:tool:sizing), the signoff rows iq and startup, and the early
+       no-load crossing run (emmer:corners:crossings). The off-current of the
+       placeholder is measured in `Leakage of Mp against the M32 sink`_.
+   * - R2
+     - K = sin(PM) tan(PM) gives K_1 = -2.0 at 10 mA and 1 nF, where
+       a2^2/(a1 a3) is 2.1, because the loops have zeros.
+     - High
+     - K_1 and K_E are taken from the poles, by equations (4) and (8) of the
+       reference paper. The controlled-source model gets them from the
+       pole-zero analysis of ngspice and the openloop bench from a fit of
+       T(s). Phase margin is compared only with phase margin, and the locked
+       k1 row was rewritten before it landed.
+     - Not written yet. The controlled-source check
+       (emmer:tool:ngspice_check) and the signoff row k1 on openloop.k1.
+   * - R3
+     - The exact K_1 minimum is 0.46 at 100 pF, and the small C_gd of Mp
+       with a 20 to 40 MHz current-amplifier pole gives 0.92 to 0.99, against
+       K_IT = 1.
+     - High
+     - The tool sizes on the exact nodal model over 100 pF to 1 nF, every
+       Gm2 and every corner, with the input poles of the current amplifiers,
+       to K_1 of at least 1.15 and K_E of at least 1.3. Gm1 is free below
+       about 0.4 Gm2,min so that C_CA + C_SM fits 50 pF at the MIM high
+       corner. The closed forms remain the starting point.
+     - Not written yet. The exact-against-approximate check and the
+       sweep-end cases (emmer:tool:small_signal_model,
+       emmer:tool:sweep_ends), the worked example (emmer:tool:paper_example)
+       and the signoff rows k1, phase_margin and ccomp.
+   * - R4
+     - At 125 C the drain-source voltage of M3 (VGS3 + VGS5 - VREF) is 7 to
+       40 mV against a VDsat of about 75 mV, so I_D1 grows to 3 to 7 uA and
+       Iq to 60 to 120 uA.
+     - High
+     - Follower saturation, input-pair headroom and M7 headroom are named
+       constraints checked at every corner and temperature. M5 and M6 are
+       long and narrow, M32 has their L, and the current budget uses I_D1 at
+       each corner.
+     - Not written yet. The stack constraints of ``emmer size``
+       (emmer:tool:sizing) and the signoff row iq.
+   * - R5
+     - With M32 on M5 (I_B + I_D1), the sink falls from 19 to 11 uA when
+       VFB rises by 100 mV, so the class-AB help works backwards.
+     - Medium
+     - M32 mirrors M6 (I_B + I_D2). The input polarities are fixed with M1
+       and M4 on VREF and M2 and M3 on VFB.
+     - Not written yet. A DC test on the regulator netlist that shows the
+       M32 current rising with VFB - VREF (emmer:tool:netlist_templates),
+       and the signoff row overshoot.
+   * - R6
+     - Sweeping load and capacitor with ``at`` made about 700 bench runs and
+       560 more for the faults, so model loading alone took about 84 CPU
+       minutes (42 minutes on 2 cores) against a 60-minute CI budget.
+     - High
+     - The benches step through loads and capacitors inside one run, and
+       ``at`` keeps only temperature and input voltage. Monte Carlo runs 40
+       samples at tt in CI and more behind ``make mc``. This gives about 210
+       main runs and 85 for the faults.
+     - The stage times that ``.ci/run`` prints, recorded in doc/ci.rst. The
+       bench stages are not built yet, so their share of the budget is still
+       the estimate of about 50 CPU minutes.
+   * - R7
+     - The DC current of the first current amplifier (B1 I_CA, about
+       7.5 uA) with a 12 % mirror error refers to the input as about 70 mV
+       at 3 sigma, against 15 mV.
+     - Medium
+     - The tool predicts abs(mean) + 3 sigma from every contributor before
+       it writes the device table. The first current amplifier runs in
+       strong inversion with large current sources off node CA, and the
+       capacitance at node CA is bounded.
+     - Not written yet. The output-error constraint of ``emmer size``,
+       compared with the 40-sample Monte Carlo run of the signoff row
+       output_error, and the fault pair_half_width.
+
+Leakage of Mp against the M32 sink
+----------------------------------
+
+With no external load, the whole current of Mp flows into M32, which sinks
+5 (I_B + I_D2), or 10 I_B at balance. When Mp leaks more than that, VOUT must
+rise until I_D2 is large enough. The second review of the plan (issue 6) put
+this rise at 49 to 94 mV for an Mp that leaks 30 to 45 uA with its gate at VIN
+(ff or fs, 125 C, VIN 1.5 V), so VOUT would settle at 1.05 to 1.09 V against
+the 1.05 V limit of the startup row. The sizing flow compares the leakage
+with the sink current but does not check this rise, and a larger static M32
+would spend the 50 uA budget at every corner.
+
+Measurement
+~~~~~~~~~~~
+
+The deck doc/studies/mp_leakage.spice holds the placeholder pass device
+(sky130_fd_pr__pfet_01v8_lvt, W = 10 um, L = 1 um, m = 240) with its drain
+at 1.0 V and its source and body at 1.5 V, and sweeps its gate from VIN down
+to VIN - 0.2 V at 27 C and 125 C. It also sweeps one input device of the
+class-AB pair (nfet_01v8_lvt, W = 16 um, L = 1 um, source at 0.65 V, drain
+at 1.05 V) at 125 C. It was run with ngspice 45 in batch mode, one thread and
+one corner a run, from the repository root:
+
+.. code-block:: sh
+
+   for corner in tt ff fs; do
+       sed "s/sky130.lib.spice tt$/sky130.lib.spice $corner/" \
+           doc/studies/mp_leakage.spice | ngspice -b
+   done
+
+Off-current of the placeholder Mp into VOUT (uA, VIN 1.5 V, drain 1.0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate at VIN, 27 C
+     - Gate at VIN - 0.1 V, 27 C
+     - Gate at VIN, 125 C
+     - Gate at VIN - 0.1 V, 125 C
+   * - tt
+     - 0.0065
+     - 0.095
+     - 1.75
+     - 11.1
+   * - ff
+     - 0.071
+     - 0.93
+     - 8.96
+     - 48.2
+   * - fs
+     - 0.36
+     - 3.94
+     - 25.4
+     - 121
+
+Note that fs is fast PMOS in this kit, which is why it leaks most. The input
+device shows a subthreshold slope n VT of 42.5 mV at 10 nA, 48.8 mV at 1 uA
+and 54.7 mV at 5 uA at 125 C, the same to within 0.2 mV in the three corners.
+
+Analysis
+~~~~~~~~
+
+M4 carries I_B and shares node X2 with M2, so in weak inversion equation (17)
+of the reference paper (Section IV.1) becomes I_D2 = I_B exp(V_D / n VT),
+with V_D = VFB - VREF. The sink must take the leakage, so
+I_D2 = I_leak / 5 - I_B and V_D = n VT ln(I_D2 / I_B). With VFB tied to VOUT,
+VOUT = 1.0 V + V_D. The hand figures use n VT = 42.5 mV, the deep
+subthreshold slope, which is a lower bound for an input device of any width.
+The deck also reads V_D directly as the VGS difference of its input device at
+I_B and at I_D2, which includes moderate inversion. Where the leakage is below
+10 I_B, the static sink takes it and VOUT stays at VREF.
+
+.. list-table:: No external load, 125 C, VIN 1.5 V
+   :header-rows: 1
+
+   * - Corner, gate
+     - Leakage (uA)
+     - I_B (uA)
+     - I_D2 (uA)
+     - I_D2 / I_B
+     - V_D by hand (mV)
+     - V_D from deck (mV)
+     - VOUT (V)
+   * - tt and ff, VIN
+     - 1.75, 8.96
+     - 1 and 1.5
+     - static sink
+     -
+     - 0
+     - 0
+     - 1.000
+   * - fs, VIN
+     - 25.4
+     - 1
+     - 4.08
+     - 4.08
+     - 60
+     - 71
+     - 1.060 to 1.071
+   * - fs, VIN
+     - 25.4
+     - 1.5
+     - 3.58
+     - 2.38
+     - 37
+     - 45
+     - 1.037 to 1.045
+   * - tt, VIN - 0.1 V
+     - 11.1
+     - 1
+     - 1.22
+     - 1.22
+     - 8
+     - 10
+     - 1.008 to 1.010
+   * - ff, VIN - 0.1 V
+     - 48.2
+     - 1
+     - 8.64
+     - 8.64
+     - 92
+     - 113
+     - 1.092 to 1.113
+   * - ff, VIN - 0.1 V
+     - 48.2
+     - 1.5
+     - 8.14
+     - 5.43
+     - 72
+     - 90
+     - 1.072 to 1.090
+   * - fs, VIN - 0.1 V
+     - 121
+     - 1
+     - 23.2
+     - 23.2
+     - 134
+     - 178
+     - 1.134 to 1.178
+   * - fs, VIN - 0.1 V
+     - 121
+     - 1.5
+     - 22.7
+     - 15.1
+     - 116
+     - 157
+     - 1.116 to 1.157
+
+At tt with the gate 0.1 V below VIN and I_B = 1.5 uA the static sink still
+takes the leakage. The case's own arithmetic (49 to 72 mV at 1.5 uA, 72 to
+94 mV at 1 uA, with n VT = 45 mV) follows from the same expression.
+
+The case holds for the placeholder Mp at fs. With the gate at VIN, VOUT
+reaches 1.06 to 1.07 V at I_B = 1 uA, past the 1.05 V limit, and 1.037 to
+1.045 V at I_B = 1.5 uA, which leaves 5 to 13 mV for offset and for the
+growth of I_D1 of R4. At ff the placeholder leaks 9.0 uA, below the static
+sink, so VOUT does not rise, although at I_B = 1 uA the margin is only 1 uA.
+The placeholder leaks less than the 30 to 45 uA of the case, so the case's
+1.05 to 1.09 V is reached only at I_B = 1 uA. If the EA output stops 0.1 V
+short of VIN, VOUT passes 1.05 V at ff and fs for both bias currents.
+
+The hand figures take M32 as exactly 5 times M6 and M4 as carrying exactly
+I_B, and leave out the offset of the error amplifier. The drain of Mp is held
+at 1.0 V rather than at the raised VOUT. With the vout source of the same deck
+set to 1.07 V, fs at 125 C gives 24.7 uA, 2.5 % less, which does not change
+the result. The corners ss and sf, -40 C, VIN 1.2 V and the regulator itself
+were not simulated, because the regulator is not built.
+
+Status
+~~~~~~
+
+Not built yet. No change was made to the plan, to ldo_pass or to the budgets.
+The sizing tool must carry VOUT at no external load, 125 C and VIN 1.5 V, in
+ff and fs with the gate of Mp at the highest EA output, as a named sizing
+constraint held below the 1.05 V startup limit. The sink must follow the
+leakage rather than grow statically, for example by adding to M32 a mirrored
+current from a small, always-off replica of Mp (gate and source at VIN). The
+replica branch adds to iq, so its scale belongs to the same constraint. The
+pending row emmer:tool:sizing carries this item.
