@@ -1,6 +1,7 @@
 # emmer-comp: build and sign off the default regulator
 
-PYTHON ?= python3.11
+# laygo2 0.6.9 needs Python 3.11, see README.md
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV ?= .venv
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
@@ -16,6 +17,7 @@ STAMP := $(VENV)/.installed
 all: signoff
 
 $(STAMP): pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "emmer needs Python 3.11, set PYTHON")'
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'

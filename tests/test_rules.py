@@ -140,3 +140,35 @@ def test_met3_encloses_capacitor_by_the_rule(devices):
     plate_box = max(met3, key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     assert capm[0][0] - plate_box[0][0] == klayout_value("capm.3")
     assert plate_box[1][1] - capm[1][1] == klayout_value("capm.3")
+
+
+def cut_spacing(shapes, layer):
+    """Least spacing between the cuts of one layer, in nm."""
+    import klayout.db as kdb
+
+    region = kdb.Region()
+    for box in boxes(shapes, layer):
+        region.insert(kdb.Box(*box))
+    least = None
+    for a in region.each():
+        for b in region.each():
+            if a is b or a == b:
+                continue
+            ba, bb = a.bbox(), b.bbox()
+            dx = max(bb.left - ba.right, ba.left - bb.right, 0)
+            dy = max(bb.bottom - ba.top, ba.bottom - bb.top, 0)
+            if dx == 0 and dy == 0:
+                return 0
+            gap = max(dx, dy) if min(dx, dy) == 0 else (dx * dx + dy * dy) ** 0.5
+            least = gap if least is None else min(least, gap)
+    return least
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("inner", [(-2200, -2200, 7650, 7200), (-2200, -2200, 5000, 3000), (0, 0, 3000, 3000)])
+def test_ring_corners_keep_cut_spacing(kind, inner):
+    from emmer.layout.templates import tap_ring
+
+    shapes, _ = tap_ring(kind, *inner)
+    assert cut_spacing(shapes, "mcon") >= klayout_value("ct.2")
+    assert cut_spacing(shapes, "licon1") >= klayout_value("licon.2")

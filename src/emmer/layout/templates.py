@@ -10,7 +10,8 @@ MOS_KINDS = {
     "pfet_01v8_lvt": {"implant": "psdm", "well": True, "threshold": "lvtn"},
     "nfet_01v8_lvt": {"implant": "nsdm", "well": False, "threshold": "lvtn"},
 }
-MIN_LENGTH_NM = {"pfet_01v8_lvt": 350, "nfet_01v8_lvt": 150}
+# The project keeps every channel at 0.35 um or longer
+MIN_LENGTH_NM = {"pfet_01v8_lvt": 350, "nfet_01v8_lvt": 350}
 
 
 def mos_geometry(l_nm):
@@ -118,11 +119,12 @@ def mos_row(kind, fingers, w_nm, l_nm, source_to, drain_to, gate_left):
     return shapes, {"length": length, "gate_li": gate_li, "bar": (bar_y0, bar_y1), **pins}
 
 
-def tap_strip(kind, x0, y0, x1, y1):
+def tap_strip(kind, x0, y0, x1, y1, margin=0):
     """Contacted tap from x0 to x1 with its implant, li1, mcon and met1.
 
     (x0, y0, x1, y1) is the tap diffusion. kind is "n" (n-tap in an n-well) or "p".
-    Returns the shapes and the met1 box.
+    Contacts stay a margin away from both ends of the long side. Returns the shapes
+    and the met1 box.
     """
     shapes = Shapes()
     implant = "nsdm" if kind == "n" else "psdm"
@@ -134,7 +136,7 @@ def tap_strip(kind, x0, y0, x1, y1):
     horizontal = (x1 - x0) >= (y1 - y0)
     if horizontal:
         cy = snap_down((y0 + y1 - size) / 2)
-        count = cut_count(x1 - x0, size, licon["space"], RULES["licon.7"])
+        count = cut_count(x1 - x0 - 2 * margin, size, licon["space"], RULES["licon.7"])
         span = count * size + (count - 1) * licon["space"]
         start = snap_down((x0 + x1 - span) / 2)
         for j in range(count):
@@ -143,7 +145,7 @@ def tap_strip(kind, x0, y0, x1, y1):
         li = shapes.add("li1", start - RULES["li.5"], cy, start + span + RULES["li.5"], cy + size)
     else:
         cx = snap_down((x0 + x1 - size) / 2)
-        count = cut_count(y1 - y0, size, licon["space"], RULES["licon.7"])
+        count = cut_count(y1 - y0 - 2 * margin, size, licon["space"], RULES["licon.7"])
         span = count * size + (count - 1) * licon["space"]
         start = snap_down((y0 + y1 - span) / 2)
         for j in range(count):
@@ -188,8 +190,10 @@ def tap_ring(kind, x0, y0, x1, y1, width=None):
         (x0 - width, y0, x0, y1),
         (x1, y0, x1 + width, y1),
     ]
-    for side in sides:
-        part, metal = tap_strip(kind, *side)
+    # keep the contacts of the sides clear of those of the corners
+    margins = [0, 0, 200, 200]
+    for side, margin in zip(sides, margins):
+        part, metal = tap_strip(kind, *side, margin=margin)
         shapes.extend(part)
         metals.append(metal)
     # close li1 and met1 at the corners
