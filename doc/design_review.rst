@@ -5,9 +5,9 @@ The regulator is a capacitor-free 10 mA LDO on SKY130 (1.2 V to 1.5 V in,
 1.0 V out) built from nfet_01v8_lvt and pfet_01v8_lvt devices, with the
 circuit of Section IV of "A 50-mA 1-nF Low-Voltage Low-Dropout Voltage
 Regulator for SoC Applications" (Giustolisi, Palumbo and Spitale, ETRI
-Journal, 2010), cited below as the reference paper. The plan was reviewed once
-before design work, and the table below holds the findings R1 to R7 of that
-review with the test or run that covers each.
+Journal, 2010), cited below as the reference paper. The first review of the
+plan, made before design work, found the faults R1 to R7 below, and the table
+gives the test or run that covers each.
 
 So far only the repository, CI, the laygo2 technology, the pass-device cell
 ldo_pass (placeholder of W = 2400 um, L = 1 um) and the 20 pF MIM cell
@@ -282,7 +282,7 @@ were not simulated, because the regulator is not built.
 Status
 ~~~~~~
 
-Not built yet. No change was made to the plan, to ldo_pass or to the budgets.
+Not built yet (issue 6, case 1). No change was made to the plan, to ldo_pass or to the budgets.
 The sizing tool must carry VOUT at no external load, 125 C and VIN 1.5 V, in
 ff and fs with the gate of Mp at the highest EA output, as a named sizing
 constraint held below the 1.05 V startup limit. The sink must follow the
@@ -290,3 +290,22 @@ leakage rather than grow statically, for example by adding to M32 a mirrored
 current from a small, always-off replica of Mp (gate and source at VIN). The
 replica branch adds to iq, so its scale belongs to the same constraint. The
 pending row emmer:tool:sizing carries this item.
+
+Gate-drain capacitance of Mp in dropout
+---------------------------------------
+
+The plan budgets C_gd of Mp at 0.02 to 0.2 pF, so that C_SM is almost all of
+C_FB. That holds only in saturation. At VIN = 1.2 V and 10 mA the placeholder
+Mp (2400/1 um) sits in triode with VSD = 200 mV, and its C_gd on the schematic
+is 1.75 pF at tt and 27 C, 0.57 pF at sf and -40 C, and 4.6 pF at fs and
+125 C. The extracted netlist adds the wiring and gives 2.44 pF at tt. At
+VIN = 1.5 V the schematic gives 0.074 pF. Mp also loads the EA output with
+13.4 pF (tt, VIN 1.5 V) to 16.6 pF (fs, 125 C, VIN 1.2 V) at 10 mA and about
+5 pF at 15 uA, so C_o1 varies about 3 to 1 with the load and sits at the low
+end of, or below, the 15 to 25 pF of the first budgets. The figures and the decks that made them are in doc/design.rst,
+section "Drive, wiring and capacitance".
+
+The sizing tool must therefore take C_o1 and C_gd of Mp at every load, corner
+and input voltage, with C_FB = C_SM + C_gd, when it searches the least K_1 and
+K_E (R3). This is not built yet and is carried by the pending row
+emmer:tool:sizing.

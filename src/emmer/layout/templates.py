@@ -23,30 +23,39 @@ def mos_geometry(l_nm):
     return {"end": end, "inner": inner, "pitch": l_nm + inner}
 
 
-def _column_cuts(shapes, x0, y0, y1):
-    """Licon, li1, mcon and met1 on one source or drain column."""
-    licon = VIAS["licon1"]
-    size = licon["size"]
-    margin = RULES["licon.5c"]
-    count = cut_count(y1 - y0, size, licon["space"], margin)
-    span = count * size + (count - 1) * licon["space"]
-    start = snap_down((y0 + y1 - span) / 2)
-    for j in range(count):
-        y = start + j * (size + licon["space"])
-        shapes.add("licon1", x0, y, x0 + size, y + size)
-    li_y0 = start - RULES["li.5"]
-    li_y1 = start + span + RULES["li.5"]
-    shapes.add("li1", x0, li_y0, x0 + size, li_y1)
+def _oriented(box, vertical):
+    """A box given along the long axis (u, v), turned into x and y."""
+    u0, v0, u1, v1 = box
+    return (v0, u0, v1, u1) if vertical else box
 
-    mcon = VIAS["mcon"]
-    count = cut_count(li_y1 - li_y0, mcon["size"], mcon["space"], 0)
-    span_m = count * mcon["size"] + (count - 1) * mcon["space"]
-    start_m = snap_down((li_y0 + li_y1 - span_m) / 2)
+
+def _cut_line(shapes, layer, low, high, across, enclose, vertical):
+    """A centred line of cuts from low to high on the long axis, with its lower edge at across.
+
+    Returns the first and last edge of the line on the long axis.
+    """
+    spec = VIAS[layer]
+    size, space = spec["size"], spec["space"]
+    count = cut_count(high - low, size, space, enclose)
+    if count == 0:
+        raise ValueError(f"no {layer} fits between {low} and {high} nm")
+    span = count * size + (count - 1) * space
+    start = snap_down((low + high - span) / 2)
     for j in range(count):
-        y = start_m + j * (mcon["size"] + mcon["space"])
-        shapes.add("mcon", x0, y, x0 + mcon["size"], y + mcon["size"])
-    enclose = RULES["m1.4"]
-    return (x0 - enclose, start_m - RULES["m1.5"], x0 + size + enclose, start_m + span_m + RULES["m1.5"])
+        u = start + j * (size + space)
+        shapes.add(layer, *_oriented((u, across, u + size, across + size), vertical))
+    return start, start + span
+
+
+def _contact_line(shapes, low, high, across, enclose, vertical):
+    """Licon, li1 and mcon along one line, and the met1 box that covers them."""
+    first, last = _cut_line(shapes, "licon1", low, high, across, enclose, vertical)
+    size = VIAS["licon1"]["size"]
+    li = (first - RULES["li.5"], across, last + RULES["li.5"], across + size)
+    shapes.add("li1", *_oriented(li, vertical))
+    first, last = _cut_line(shapes, "mcon", li[0], li[2], across, 0, vertical)
+    metal = (first - RULES["m1.5"], across - RULES["m1.4"], last + RULES["m1.5"], across + size + RULES["m1.4"])
+    return _oriented(metal, vertical)
 
 
 def mos_row(kind, fingers, w_nm, l_nm, source_to, drain_to, gate_left):
@@ -104,7 +113,7 @@ def mos_row(kind, fingers, w_nm, l_nm, source_to, drain_to, gate_left):
             x0 = end - RULES["licon.11"] - cut
         else:
             x0 = end + (k - 1) * pitch + l_nm + RULES["licon.11"]
-        box = _column_cuts(shapes, x0, 0, w_nm)
+        box = _contact_line(shapes, 0, w_nm, x0, RULES["licon.5c"], vertical=True)
         if k % 2 == 0:
             column = shapes.add("met1", box[0], box[1], box[2], max(box[3], source_to))
             pins["S"].append(column)
@@ -131,45 +140,10 @@ def tap_strip(kind, x0, y0, x1, y1, margin=0):
     shapes.add("tap", x0, y0, x1, y1)
     enclose = RULES["nsdm.enc"]
     shapes.add(implant, x0 - enclose, y0 - enclose, x1 + enclose, y1 + enclose)
-    licon = VIAS["licon1"]
-    size = licon["size"]
-    horizontal = (x1 - x0) >= (y1 - y0)
-    if horizontal:
-        cy = snap_down((y0 + y1 - size) / 2)
-        count = cut_count(x1 - x0 - 2 * margin, size, licon["space"], RULES["licon.7"])
-        span = count * size + (count - 1) * licon["space"]
-        start = snap_down((x0 + x1 - span) / 2)
-        for j in range(count):
-            x = start + j * (size + licon["space"])
-            shapes.add("licon1", x, cy, x + size, cy + size)
-        li = shapes.add("li1", start - RULES["li.5"], cy, start + span + RULES["li.5"], cy + size)
-    else:
-        cx = snap_down((x0 + x1 - size) / 2)
-        count = cut_count(y1 - y0 - 2 * margin, size, licon["space"], RULES["licon.7"])
-        span = count * size + (count - 1) * licon["space"]
-        start = snap_down((y0 + y1 - span) / 2)
-        for j in range(count):
-            y = start + j * (size + licon["space"])
-            shapes.add("licon1", cx, y, cx + size, y + size)
-        li = shapes.add("li1", cx, start - RULES["li.5"], cx + size, start + span + RULES["li.5"])
-    mcon = VIAS["mcon"]
-    m = mcon["size"]
-    if horizontal:
-        count = cut_count(li[2] - li[0], m, mcon["space"], 0)
-        span = count * m + (count - 1) * mcon["space"]
-        start = snap_down((li[0] + li[2] - span) / 2)
-        for j in range(count):
-            x = start + j * (m + mcon["space"])
-            shapes.add("mcon", x, li[1], x + m, li[3])
-        metal = (start - RULES["m1.5"], li[1] - RULES["m1.4"], start + span + RULES["m1.5"], li[3] + RULES["m1.4"])
-    else:
-        count = cut_count(li[3] - li[1], m, mcon["space"], 0)
-        span = count * m + (count - 1) * mcon["space"]
-        start = snap_down((li[1] + li[3] - span) / 2)
-        for j in range(count):
-            y = start + j * (m + mcon["space"])
-            shapes.add("mcon", li[0], y, li[2], y + m)
-        metal = (li[0] - RULES["m1.4"], start - RULES["m1.5"], li[2] + RULES["m1.4"], start + span + RULES["m1.5"])
+    vertical = (y1 - y0) > (x1 - x0)
+    low, high = (y0, y1) if vertical else (x0, x1)
+    across = snap_down(((x0 + x1) if vertical else (y0 + y1)) / 2 - VIAS["licon1"]["size"] / 2)
+    metal = _contact_line(shapes, low + margin, high - margin, across, RULES["licon.7"], vertical)
     shapes.add("met1", *metal)
     return shapes, metal
 
