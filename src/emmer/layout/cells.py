@@ -5,7 +5,7 @@ from laygo2.object.database import Design
 from emmer import table as devices
 from emmer.layout import gds, grids, straps
 from emmer.layout.shapes import Shapes, cut_array
-from emmer.layout.tech import RULES, snap
+from emmer.layout.tech import RULES, VIAS, snap
 from emmer.layout.templates import TEMPLATES, mim_plate, mos_geometry, mos_row, tap_ring, tap_strip, via_stack
 
 # Row stack of the pass device, in nm
@@ -14,6 +14,7 @@ SOURCE_GAP = 600         # diffusion to source bus
 TAP_CLEARANCE = 655      # diffusion to the centre of the tap under the source bus
 GATE_STRAP = (-1300, -500)
 RING_MARGIN = 700
+RING_WIDTH = 290
 BUS_GAP = 700            # ring to the met3 buses outside it
 STRAP_SPACE = 400
 
@@ -28,7 +29,7 @@ def _width_nm(layer, current_ma, temp_c):
 
 
 def pass_device(table, temp_c=125.0):
-    """Shapes and a strap report of the pass device ldo_pass."""
+    """Design of the pass device ldo_pass, and a summary of its straps."""
     spec = table["pass"]
     kind = spec["model"]
     l_nm = int(round(spec["l_um"] * 1000))
@@ -46,8 +47,7 @@ def pass_device(table, temp_c=125.0):
     # strap and bus widths from the current they carry
     row_current = current / rows
     bus_current = 2 * row_current / pairs
-    drain_bus = max(_width_nm("met1", bus_current, temp_c), 1000)
-    source_bus = max(_width_nm("met1", bus_current, temp_c), 1000)
+    bus_width = max(_width_nm("met1", bus_current, temp_c), 1000)
     strap_width = max(_width_nm("met2", current / pairs, temp_c), 1000)
     main_bus = max(_width_nm("met3", current, temp_c), _width_nm("met4", current, temp_c))
 
@@ -57,19 +57,19 @@ def pass_device(table, temp_c=125.0):
     row_length = 2 * geometry["end"] + per_row * l_nm + (per_row - 1) * geometry["inner"]
 
     # rows on a placement grid of two origins a row pair
-    source_span = max(2 * TAP_CLEARANCE, source_bus + 2 * SOURCE_GAP)
-    drain_span = drain_bus + 2 * DRAIN_GAP
+    source_span = max(2 * TAP_CLEARANCE, bus_width + 2 * SOURCE_GAP)
+    drain_span = bus_width + 2 * DRAIN_GAP
     pair_pitch = 2 * finger_nm + source_span + drain_span
-    first = drain_bus + DRAIN_GAP
+    first = bus_width + DRAIN_GAP
     grid = grids.mos_placement_grid(geometry["pitch"], [first, first + 2 * finger_nm + source_span], pair_pitch)
     row_params = {
         "fingers": per_row, "w_nm": finger_nm, "l_nm": l_nm,
-        "source_to": finger_nm + SOURCE_GAP + source_bus // 2,
-        "drain_to": -DRAIN_GAP - drain_bus // 2,
+        "source_to": finger_nm + SOURCE_GAP + bus_width // 2,
+        "drain_to": -DRAIN_GAP - bus_width // 2,
         "gate_left": GATE_STRAP[0] + 200,
     }
     template = TEMPLATES[kind]
-    row_shapes, row_info = mos_row(kind, **row_params)
+    _, row_info = mos_row(kind, **row_params)
     bottoms = []
     for r in range(rows):
         flipped = r % 2 == 1
@@ -77,26 +77,25 @@ def pass_device(table, temp_c=125.0):
         design.place(inst=instance, grid=grid, mn=[0, r])
         y = int(instance.xy[1])
         bottoms.append(y - finger_nm if flipped else y)
-    top_diff = bottoms[-1] + finger_nm
 
     # met1 buses and the n-taps under the source buses
     bus_x0 = row_info["S"][0][0]
     bus_x1 = row_info["S"][-1][2]
     buses = {"D": [], "S": []}
-    buses["D"].append(shapes.add("met1", bus_x0, 0, bus_x1, drain_bus))
+    buses["D"].append(shapes.add("met1", bus_x0, 0, bus_x1, bus_width))
     for r in range(0, rows, 2):
         low, high = bottoms[r] + finger_nm, bottoms[r + 1]
         middle = (low + high) // 2
-        buses["S"].append(shapes.add("met1", bus_x0, middle - source_bus // 2, bus_x1, middle + source_bus // 2))
+        buses["S"].append(shapes.add("met1", bus_x0, middle - bus_width // 2, bus_x1, middle + bus_width // 2))
         tap, _ = tap_strip("n", geometry["end"], middle - 145, row_length - geometry["end"], middle + 145)
         shapes.extend(tap)
         top = bottoms[r + 1] + finger_nm
         y0 = top + DRAIN_GAP
-        buses["D"].append(shapes.add("met1", bus_x0, y0, bus_x1, y0 + drain_bus))
+        buses["D"].append(shapes.add("met1", bus_x0, y0, bus_x1, y0 + bus_width))
     cell_top = buses["D"][-1][3]
 
     # gate strap joining every gate bar
-    mcon = 170
+    mcon = VIAS["mcon"]["size"]
     for r in range(rows):
         li = row_info["gate_li"]
         y_local = (li[1], li[3])
@@ -107,14 +106,13 @@ def pass_device(table, temp_c=125.0):
             y_lo, y_hi = origin - y_local[1], origin - y_local[0]
         x = GATE_STRAP[0] + 400
         shapes.add("mcon", x, y_lo, x + mcon, y_hi)
-    gate_strap = shapes.add("met1", GATE_STRAP[0], 0, GATE_STRAP[1], cell_top)
+    shapes.add("met1", GATE_STRAP[0], 0, GATE_STRAP[1], cell_top)
 
     # n-tap ring on VIN, n-well over all
     ring_box = (GATE_STRAP[0] - RING_MARGIN, -RING_MARGIN, row_length + RING_MARGIN, cell_top + RING_MARGIN)
-    ring, ring_metal = tap_ring("n", *ring_box)
+    ring, ring_metal = tap_ring("n", *ring_box, width=RING_WIDTH)
     shapes.extend(ring)
-    ring_width = 290
-    outer = (ring_box[0] - ring_width, ring_box[1] - ring_width, ring_box[2] + ring_width, ring_box[3] + ring_width)
+    outer = (ring_box[0] - RING_WIDTH, ring_box[1] - RING_WIDTH, ring_box[2] + RING_WIDTH, ring_box[3] + RING_WIDTH)
     well = RULES["difftap.10"]
     shapes.add("nwell", outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
 
@@ -140,7 +138,7 @@ def pass_device(table, temp_c=125.0):
         vwidth=[width] * len(centres), hwidth=[b[3] - b[1] for b in landings],
         scope=([0, bus_x1 + pitch], [min(b[1] for b in landings) - 1, ring_landing[3] + 1]))
     report = {"via": [], "via2": [], "via3": []}
-    for k, centre in enumerate(centres):
+    for k in range(len(centres)):
         net = "S" if k % 2 == 0 else "D"
         own = [j for j, bus in enumerate(landings) if bus in buses[net]]
         if net == "S":
@@ -176,13 +174,13 @@ def pass_device(table, temp_c=125.0):
         design.append(grid23.via(mn=[k, end], params=params))
         report["via2"].append(grid23.viamap[k, end].count(params))
     last = len(centres) - 1
-    vin_bus = design.route(grid=grid23, mn=[[0, vin_j], [last, vin_j]]).bbox
-    vout_bus = design.route(grid=grid23, mn=[[0, vout_j], [last, vout_j]]).bbox
+    design.route(grid=grid23, mn=[[0, vin_j], [last, vin_j]])
+    design.route(grid=grid23, mn=[[0, vout_j], [last, vout_j]])
 
     # met4 buses over the met3 buses, with the ports
-    for net, bus in (("VIN", vin_bus), ("VOUT", vout_bus)):
+    for net, centre in (("VIN", vin_centre), ("VOUT", vout_centre)):
         x0, x1 = centres[0] - width // 2, centres[-1] + width // 2
-        box = (x0, bus[0][1] - main_bus // 2, x1, bus[0][1] + main_bus // 2)
+        box = (x0, centre - main_bus // 2, x1, centre + main_bus // 2)
         shapes.add("met4", *box)
         report["via3"].append(cut_array(shapes, "via3", *box))
         shapes.pin(net, "met4", box)
@@ -191,8 +189,7 @@ def pass_device(table, temp_c=125.0):
     shapes.pin("GATE", "met4", gate_pad)
 
     # check every strap and cut array against its current
-    straps.check_width("met1", _um(drain_bus), bus_current, temp_c)
-    straps.check_width("met1", _um(source_bus), bus_current, temp_c)
+    straps.check_width("met1", _um(bus_width), bus_current, temp_c)
     straps.check_width("met2", _um(width), current / pairs, temp_c)
     straps.check_width("met3", _um(main_bus), current, temp_c)
     straps.check_width("met4", _um(main_bus), current, temp_c)
@@ -203,7 +200,7 @@ def pass_device(table, temp_c=125.0):
     design.append(shapes.virtual_instance("wiring", cellname="ldo_pass_wiring"))
     summary = {
         "fingers": fingers, "rows": rows, "row_length_um": _um(row_length),
-        "met1_bus_um": _um(drain_bus), "met2_strap_um": _um(width), "main_bus_um": _um(main_bus),
+        "met1_bus_um": _um(bus_width), "met2_strap_um": _um(width), "main_bus_um": _um(main_bus),
         "min_via": min(report["via"]), "min_via2": min(report["via2"]), "min_via3": min(report["via3"]),
     }
     return design, summary

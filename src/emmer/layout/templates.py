@@ -6,9 +6,10 @@ from laygo2.object.template import UserDefinedTemplate
 from emmer.layout.shapes import Shapes, cut_array, cut_count, snap_down
 from emmer.layout.tech import RULES, VIAS, snap
 
+# The n-well of a pfet row is drawn by the cell, which shares it between rows
 MOS_KINDS = {
-    "pfet_01v8_lvt": {"implant": "psdm", "well": True, "threshold": "lvtn"},
-    "nfet_01v8_lvt": {"implant": "nsdm", "well": False, "threshold": "lvtn"},
+    "pfet_01v8_lvt": {"implant": "psdm", "threshold": "lvtn"},
+    "nfet_01v8_lvt": {"implant": "nsdm", "threshold": "lvtn"},
 }
 # The project keeps every channel at 0.35 um or longer
 MIN_LENGTH_NM = {"pfet_01v8_lvt": 350, "nfet_01v8_lvt": 350}
@@ -97,15 +98,10 @@ def mos_row(kind, fingers, w_nm, l_nm, source_to, drain_to, gate_left):
     # gate contacts on the poly bar
     cut = VIAS["licon1"]["size"]
     licon_y = bar_y0 + RULES["licon.8"]
-    count = cut_count(last_gate - first_gate, cut, VIAS["licon1"]["space"], RULES["licon.8a"])
-    span = count * cut + (count - 1) * VIAS["licon1"]["space"]
-    start = snap_down((first_gate + last_gate - span) / 2)
-    for j in range(count):
-        x = start + j * (cut + VIAS["licon1"]["space"])
-        shapes.add("licon1", x, licon_y, x + cut, licon_y + cut)
+    start, stop = _cut_line(shapes, "licon1", first_gate, last_gate, licon_y, RULES["licon.8a"], vertical=False)
     npc = RULES["npc.licon"]
-    shapes.add("npc", start - npc, licon_y - npc, start + span + npc, licon_y + cut + npc)
-    gate_li = shapes.add("li1", gate_left, licon_y, start + span + RULES["li.5"], licon_y + cut)
+    shapes.add("npc", start - npc, licon_y - npc, stop + npc, licon_y + cut + npc)
+    gate_li = shapes.add("li1", gate_left, licon_y, stop + RULES["li.5"], licon_y + cut)
 
     # source and drain columns
     for k in range(fingers + 1):
