@@ -15,10 +15,12 @@ Stage times
 -----------
 
 Both runs below were made on this machine (8 cores, 24 GiB) from a fresh clone
-of main beside ``../shared``, with ``CI=true bash .ci/run``. The second was
-held to two cores with ``taskset -c 0,1``. The Debian packages were already
-installed, so the apt stage only checked them. The pip downloads are part of
-the venv stage, because the empty ``HOME`` leaves pip without a cache.
+of main beside ``../shared``, with ``CI=true bash .ci/run``, at the commit
+"Layout: one bus width, named ring width, gate contacts through the cut-line
+helper". The second was held to two cores with ``taskset -c 0,1``. The Debian
+packages were already installed, so the apt stage only checked them. The pip
+downloads are part of the venv stage, because the empty ``HOME`` leaves pip
+without a cache.
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +29,16 @@ the venv stage, because the empty ``HOME`` leaves pip without a cache.
      - 8 cores (s)
      - 2 cores (s)
    * - apt
-     - 0
+     - 1
      - 0
    * - tools
      - 0
      - 0
    * - venv
-     - 34
-     - 33
+     - 28
+     - 25
    * - test
-     - 20
+     - 19
      - 21
    * - build
      - 4
@@ -45,11 +47,11 @@ the venv stage, because the empty ``HOME`` leaves pip without a cache.
      - 0
      - 0
    * - signoff
-     - 9
-     - 9
+     - 5
+     - 8
    * - Whole run
-     - 67
-     - 67
+     - 57
+     - 58
 
 The run is bound by downloads and by single-threaded tools, which is why two
 cores take as long as eight. On a machine without the Debian packages,
