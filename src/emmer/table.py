@@ -54,6 +54,3 @@ def mim_side_um(c_pf):
     side = math.sqrt(c_pf * 1000 / MIM_FF_PER_UM2) - MIM_DW_UM
     return math.floor(side * 100 + 1e-9) / 100
 
-
-def mim_capacitance_pf(w_um, l_um):
-    return MIM_FF_PER_UM2 * (w_um + MIM_DW_UM) * (l_um + MIM_DW_UM) / 1000

@@ -156,9 +156,8 @@ def pass_device(table, temp_c=125.0):
     grid23 = grids.routing_grid(
         "met2", vtracks=centres, htracks=sorted(bus_tracks),
         vwidth=[width] * len(centres), hwidth=[main_bus] * len(bus_tracks),
-        scope=([0, bus_x1 + pitch], [vout_centre - main_bus, vin_centre + main_bus]))
-    grid23.vextension = grids.mapping([main_bus // 2] * len(centres))
-    grid23.hextension = grids.mapping([width // 2] * len(bus_tracks))
+        scope=([0, bus_x1 + pitch], [vout_centre - main_bus, vin_centre + main_bus]),
+        vextension=[main_bus // 2] * len(centres), hextension=[width // 2] * len(bus_tracks))
     rows_y = sorted(bus_tracks)
     vin_j, vout_j = len(rows_y) - 1, 0
     source_low = rows_y.index((buses["S"][0][1] + buses["S"][0][3]) // 2)

@@ -34,9 +34,8 @@ def via_template(cut):
         x0, y0 = snap(x0, up=False), snap(y0, up=False)
         count = cut_array(shapes, cut, x0, y0, x0 + width, y0 + height)
         if params.get("pads", True):
-            below, above = spec_layers(cut)
-            shapes.add(below, x0, y0, x0 + width, y0 + height)
-            shapes.add(above, x0, y0, x0 + width, y0 + height)
+            shapes.add(VIAS[cut]["below"], x0, y0, x0 + width, y0 + height)
+            shapes.add(VIAS[cut]["above"], x0, y0, x0 + width, y0 + height)
         return shapes, count
 
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
@@ -53,21 +52,17 @@ def via_template(cut):
     return template
 
 
-def spec_layers(cut):
-    spec = VIAS[cut]
-    below = "li1" if cut == "mcon" else spec["below"]
-    return below, spec["above"]
-
-
 def mapping(values, dtype=None):
     return CircularMapping(elements=np.array(values, dtype=dtype), dtype=dtype)
 
 
-def routing_grid(lower, vtracks=None, htracks=None, vwidth=None, hwidth=None, scope=None):
+def routing_grid(lower, vtracks=None, htracks=None, vwidth=None, hwidth=None, scope=None,
+                 vextension=None, hextension=None):
     """Routing grid between a layer and the one above, with its via template at every crossing.
 
     With no tracks given the grid is uniform at the layer pitch. Otherwise vtracks and
-    htracks are track centres in nm inside scope, with one width each.
+    htracks are track centres in nm inside scope, with one width each. A wire runs
+    past its end points by its own half width unless an extension a track is given.
     """
     if lower not in GRID_LAYERS:
         raise KeyError(f"no routing grid above {lower!r}")
@@ -89,8 +84,8 @@ def routing_grid(lower, vtracks=None, htracks=None, vwidth=None, hwidth=None, sc
         hgrid=OneDimGrid(name=f"route_{lower}_y", scope=scope_h, elements=list(htracks)),
         vwidth=mapping(vwidth),
         hwidth=mapping(hwidth),
-        vextension=mapping([w // 2 for w in vwidth]),
-        hextension=mapping([w // 2 for w in hwidth]),
+        vextension=mapping(vextension or [w // 2 for w in vwidth]),
+        hextension=mapping(hextension or [w // 2 for w in hwidth]),
         vlayer=mapping([[vlayer, "drawing"]] * len(vtracks), dtype=object),
         hlayer=mapping([[hlayer, "drawing"]] * len(htracks), dtype=object),
         pin_vlayer=mapping([[vlayer, "pin"]] * len(vtracks), dtype=object),

@@ -3,7 +3,7 @@
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 
-from emmer.layout.tech import LAYERS, VIAS, GRID_NM
+from emmer.layout.tech import LAYERS, VIAS, GRID_NM, snap
 
 
 class Shapes:
@@ -93,8 +93,8 @@ def cut_array(shapes, via, x0, y0, x1, y1, enclose=None, space=None):
         raise ValueError(f"no {via} fits in {x1 - x0} x {y1 - y0} nm")
     span_x = nx * size + (nx - 1) * space
     span_y = ny * size + (ny - 1) * space
-    start_x = snap_down((x0 + x1 - span_x) / 2)
-    start_y = snap_down((y0 + y1 - span_y) / 2)
+    start_x = snap((x0 + x1 - span_x) / 2, up=False)
+    start_y = snap((y0 + y1 - span_y) / 2, up=False)
     for i in range(nx):
         for j in range(ny):
             cx = start_x + i * (size + space)
@@ -102,6 +102,3 @@ def cut_array(shapes, via, x0, y0, x1, y1, enclose=None, space=None):
             shapes.add(via, cx, cy, cx + size, cy + size)
     return nx * ny
 
-
-def snap_down(value):
-    return int(np.floor(value / GRID_NM + 1e-9)) * GRID_NM

@@ -3,8 +3,8 @@
 import numpy as np
 from laygo2.object.template import UserDefinedTemplate
 
-from emmer.layout.shapes import Shapes, cut_array, cut_count, snap_down
-from emmer.layout.tech import RULES, VIAS, snap
+from emmer.layout.shapes import Shapes, cut_array, cut_count
+from emmer.layout.tech import CUT_ABOVE, RULES, STACK, VIAS, snap
 
 # The n-well of a pfet row is drawn by the cell, which shares it between rows
 MOS_KINDS = {
@@ -41,7 +41,7 @@ def _cut_line(shapes, layer, low, high, across, enclose, vertical):
     if count == 0:
         raise ValueError(f"no {layer} fits between {low} and {high} nm")
     span = count * size + (count - 1) * space
-    start = snap_down((low + high - span) / 2)
+    start = snap((low + high - span) / 2, up=False)
     for j in range(count):
         u = start + j * (size + space)
         shapes.add(layer, *_oriented((u, across, u + size, across + size), vertical))
@@ -121,7 +121,7 @@ def mos_row(kind, fingers, w_nm, l_nm, source_to, drain_to, gate_left):
     margin = RULES["lvtn.gate"]
     shapes.add(spec["threshold"], first_gate - margin, -RULES["poly.8"] - margin,
                last_gate + margin, w_nm + margin)
-    return shapes, {"length": length, "gate_li": gate_li, "bar": (bar_y0, bar_y1), **pins}
+    return shapes, {"length": length, "gate_li": gate_li, **pins}
 
 
 def tap_strip(kind, x0, y0, x1, y1, margin=0):
@@ -138,7 +138,7 @@ def tap_strip(kind, x0, y0, x1, y1, margin=0):
     shapes.add(implant, x0 - enclose, y0 - enclose, x1 + enclose, y1 + enclose)
     vertical = (y1 - y0) > (x1 - x0)
     low, high = (y0, y1) if vertical else (x0, x1)
-    across = snap_down(((x0 + x1) if vertical else (y0 + y1)) / 2 - VIAS["licon1"]["size"] / 2)
+    across = snap(((x0 + x1) if vertical else (y0 + y1)) / 2 - VIAS["licon1"]["size"] / 2, up=False)
     metal = _contact_line(shapes, low + margin, high - margin, across, RULES["licon.7"], vertical)
     shapes.add("met1", *metal)
     return shapes, metal
@@ -179,14 +179,12 @@ def tap_ring(kind, x0, y0, x1, y1, width=None):
 
 def via_stack(shapes, bottom, top, x0, y0, x1, y1):
     """Cut arrays and metal pads from one layer up to another over one box."""
-    order = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": "via", "met2": "via2", "met3": "via3"}
     counts = {}
-    for layer in order[order.index(bottom):order.index(top)]:
-        above = order[order.index(layer) + 1]
+    for layer in STACK[STACK.index(bottom):STACK.index(top)]:
+        cut = CUT_ABOVE[layer]
         shapes.add(layer, x0, y0, x1, y1)
-        shapes.add(above, x0, y0, x1, y1)
-        counts[cuts[layer]] = cut_array(shapes, cuts[layer], x0, y0, x1, y1)
+        shapes.add(VIAS[cut]["above"], x0, y0, x1, y1)
+        counts[cut] = cut_array(shapes, cut, x0, y0, x1, y1)
     return counts
 
 
@@ -209,7 +207,7 @@ def mim_plate(shapes, x0, y0, side_w, side_l, strip=1200, strip_pitch=9000, cut_
     above = VIAS["via3"]["enclose_above"][1]
     count = max(1, (side_w - 2 * inset) // strip_pitch + 1)
     span = (count - 1) * strip_pitch + strip
-    start = snap_down(capm[0] + (side_w - span) / 2)
+    start = snap(capm[0] + (side_w - span) / 2, up=False)
     bar = shapes.add("met4", capm[0] + inset - above, capm[3] - inset - strip, capm[2] - inset + above,
                      capm[3] - inset + above)
     for i in range(count):
