@@ -79,3 +79,41 @@ The whole run must end within 60 minutes on two cores. Today it takes about
 same cost would add about 2 minutes. The largest stage is pytest, about
 5 minutes on any number of cores. Later issues record their own times in this
 table.
+
+Search of emmer size
+--------------------
+
+``emmer size`` runs its search on the transistor tables in one Python process
+and its ngspice confirmations on the workers. Both runs below were made on
+this machine with ``emmer size --dry --workers 2`` on the committed targets
+(160 candidates), the first with an empty operating-point cache and the
+second with the cache that the first left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+     - What it runs
+   * - Cold
+     - 6 min 23 s
+     - The search (about 110 s), then 30 ngspice operating points for each of
+       the three candidates that were confirmed, and the two runs of the
+       output-error prediction
+   * - Warm
+     - 1 min 53 s
+     - The search and the two runs of the output-error prediction
+
+The search takes about 0.7 s a candidate. Most of it is the no-load balance,
+whose root finding calls the tables point by point. The scans of a table
+column for its weak-inversion end are made over the whole density axis at once
+(``Tables.curve``), and the input stack and the cascode bias are computed once
+for every corner and shared between the candidates. A first version that
+scanned the column point by point took 181 s for a grid of 144 candidates,
+about 1.25 s a candidate. The look-ups are not vectorized over the
+candidates themselves. Before the search, the single candidate of the targets
+took 21 s warm, 6 s of it in table look-ups.
+
+In CI the search runs twice, once in the test of the committed device table
+and once in ``make size``. The test fills ``build/smallsignal``, so
+``make size`` runs warm.

@@ -44,25 +44,24 @@ names a device. Every NMOS body is on VSS and every PMOS body on VIN.
      - M9, M10, M13 to M22
      - Low-voltage cascode loads M17 (with M9) and M18 (with M10). M13 with
        M14 carries I_D1 / 2 into the second current amplifier M16 with M15,
-       whose output M22 with M21 pulls GATE down by B2 = 1. M19 with M20 pulls
-       GATE up by B2 / 2 from I_D2
+       whose output M22 with M21 pulls GATE down by B2. M19 with M20 pulls
+       GATE up by B2 / 2 from I_D2. The committed table has B2 = 1
    * - First current amplifier
      - M26 to M31, M35, M36
-     - Input at node CA (M26 with M27), I_CA = 0.25 uA from M28 with its
-       cascode M35. The output M29 with M30 (B1 = 16) goes into the input of
+     - Input at node CA (M26 with M27), I_CA = 0.75 uA from M28 with its
+       cascode M35. The output M29 with M30 (B1 = 4) goes into the input of
        the second current amplifier, and M31 with its cascode M36 takes off
        its DC current B1 I_CA
    * - Power stage
-     - Mp, M32, MR1 to MR3
-     - Mp, 2280/1 um. M32 on the gate of M6, five times its width. MR1 is a
-       copy of Mp held off (gate and source on VIN), whose current the mirror
-       MR2 to MR3 multiplies so that the sink takes 1.5 times the leakage of
-       Mp
+     - Mp, M32
+     - Mp, 2040/1 um. M32 on the gate of M6, ten fingers of M6, sinks the
+       fixed minimum load I_L,min, 19.4 to 22.8 uA at balance over the
+       corners, and more when VFB rises
    * - Compensation
      - C_CA, C_SM
      - cap_mim_m3_1, top plate on CA and on GATE, bottom plate on VOUT
 
-M33 to M36 and MR1 to MR3 have no counterpart in the paper. The cascodes M35
+M33 to M36 have no counterpart in the paper. The cascodes M35
 and M36 keep the drains of M28 and M31 at the same voltage. Without them the
 DC current of the first current amplifier left a systematic error of 10 to
 17 mV at the output in the first runs of the schematic.
@@ -70,27 +69,28 @@ DC current of the first current amplifier left a systematic error of 10 to
 Sizing
 ~~~~~~
 
-``emmer size`` reads the targets (limits, bias currents, B1, B2, ratios and
-the chosen devices), sizes the rest and checks named constraints at every
-corner (tt, ss, ff, sf, fs), temperature (-40, 27 and 125 C) and input voltage
-(1.2 and 1.5 V) from the transistor tables that ``make tables`` builds. The
-tables hold VGS, gm/ID, VDsat, gds, Cgg and Cgd per um of width over a
-current-density grid for finger widths of 1, 5 and 10 um, L from 0.35 to
-8 um, six values of VDS and four of the source-to-bulk voltage, and the
-off-current. The kit's models change with finger width, and the source of the
-input pair sits 0.45 to 0.6 V above the substrate, so both axes are needed.
+``emmer size`` reads the targets (limits, margins, bias currents, the search
+grid and the chosen devices), searches B1, B2, I_CA and I_L,min, sizes the
+rest and checks named constraints at every corner (tt, ss, ff, sf, fs),
+temperature (-40, 27 and 125 C) and input voltage (1.2 and 1.5 V) from the
+transistor tables that ``make tables`` builds. The tables hold VGS, gm/ID,
+VDsat, gds, Cgg and Cgd per um of width over a current-density grid for
+finger widths of 1, 5 and 10 um, L from 0.35 to 8 um, six values of VDS and
+four of the source-to-bulk voltage, and the off-current. They are built from
+the kit's combined models, the same ones that signoff uses.
 
-It computes:
+For each candidate it computes:
 
 * the fingers of M1 to M4 from gm/ID = 24 at I_B, tt and 27 C,
-* the width of Mp for 1.2 times 10 mA at VSD = 200 mV with its gate at the
-  lowest EA output, at sf and -40 C, rounded to an even number of fingers in
-  each of its six rows,
-* the mirrors from B1, B2 and the bias currents, M32 from M6 and MR3 from the
-  replica ratio,
-* a first C_CA and C_SM from equations (16) and (12) with Gm1, Gm2,min, C_o1
-  and C_gd of Mp at I_L,min, tt and 27 C, for K_IT = 1.15, K_ET = 1.3 and
-  1 nF, and then the final pair on the exact model (next sections).
+* the first current amplifier from I_CA in units of 0.25 uA (M26, M27, M28
+  and M35 take one finger a unit, so their density stays put), and the
+  mirrors from B1 and B2,
+* M32 as whole fingers of M6 for I_L,min at tt, 27 C, taken at its own VDS,
+* the width of Mp for 1.05 times 10 mA at the dropout row's own point (VIN
+  1.19 V, VOUT 0.99 V) with the 0.83 ohm of the extracted straps, with its
+  gate at the lowest voltage that the pull-down reaches there, at the weakest
+  corner and temperature (sf, -40 C), rounded to an even number of fingers in
+  each of its six rows (design review R10).
 
 .. list-table:: Named constraints
    :header-rows: 1
@@ -101,72 +101,129 @@ It computes:
      - VDS - VDsat of M3 and M4, with VDS3 = VGS3 + VGS5 - VREF (design review R4)
    * - shunt_saturation
      - X1 - VDsat of M5 and M6 (R9)
+   * - shunt_range
+     - Current of M5 and M6 with their gate at VIN - VDsat7 over their current
+       at balance, at least 10
    * - input_pair_headroom
      - VDS of M1 and M2 less the larger of VDsat and 4 kT/q (R9)
    * - source_headroom
      - VSD - VDsat of M7 and M8
+   * - minimum_load
+     - Current of M32 at balance, VOUT = VREF, inside 19 to 25 uA. M32 moves
+       in steps of one finger of M6 (about 2 uA) against a spread of 17 % over
+       the corners, so the plan's 20 to 24 uA cannot be held exactly
    * - ea_output_low
-     - Gate that Mp needs for 10 mA at 200 mV of dropout, less the lowest EA
-       output, where the pull-down M22 with M21 in triode carries the pull-up
-       current with VOUT 1 % low
-   * - ea_output_high
-     - Highest gate the pull-up M19 reaches in triode, with VFB 40 mV above
-       VREF, less the gate that Mp needs for the sinks at no load
+     - Gate that Mp needs for 10 mA at the dropout row's own point, less the
+       lowest gate, where the pull-down M22 with M21 in triode carries the
+       pull-up current with VOUT 1 % low. The dc bench prints the gate there
+       as gate_low_mv
    * - mp_drive
-     - Current of Mp at 200 mV with its gate at the lowest EA output, in
-       units of 10 mA (R1)
-   * - mp_off_current
-     - The sinks at balance less the off-current of Mp with its gate at VIN
-       (R1)
-   * - vout_noload
-     - VOUT at no load, where the EA holds Mp, at most 1.04 V (issue 6, case 1)
-   * - quiescent_current
-     - Supply current at no load with I_D1, I_D2, M32 at its own VDS, the
-       leakage sink and the leakage of Mp, against 50 uA
+     - Current of Mp at that point with the gate at its lowest, in units of
+       10 mA
+   * - no_load_balance
+     - The no-load operating point at fs and ff, 125 C, 1.5 V (R11). Mp
+       passes the combined-model current at its gap below VIN, the pull-up
+       M19 with M20 is in triode, I_D2 rises and M32 on I_B + I_D2 with it.
+       The least of three relative margins: quiescent current against 50 uA,
+       VOUT against 1.04 V, and the gm of Mp against 16.5 /V times I_L,min.
+       The dc bench prints the gap as gate_gap_mv
 
-Each constraint has a least margin in ``[margins]`` of the targets. Where one
-fails, ``emmer size`` prints the constraint, its margin, the corner,
-temperature and input voltage, exits with 1 and writes nothing. A constraint
-that analysis and recorded attempts show out of reach is listed in
-``[[out_of_reach]]`` with its reason, and ``emmer size`` prints it as UNMET
-and goes on. Today that is only the quiescent current at fs and 125 C. The
-output of ``emmer size --dry`` for the committed targets:
+Each constraint has a least margin in ``[margins]`` of the targets. A
+candidate that fails one is dropped. A constraint that analysis shows out of
+reach is listed in ``[[out_of_reach]]`` with its reason, at the points named
+or at every point. ``emmer size`` then prints it as UNMET and goes on, and its
+last line says UNMET with every open item. Today these are shunt_range at
+every point (see Class-AB range) and the no-load balance at fs, 125 C (see
+Quiescent current at fs and 125 C).
+
+Search
+~~~~~~
+
+The grid is B1 of 4, 6, 8, 12 and 16, B2 of 1 to 4, I_CA of 0.25 to 1 uA in
+steps of 0.25 uA and I_L,min of 20 and 22 uA, 160 candidates. Each one goes
+through the DC constraints and the no-load balance on the tables, an
+output-error estimate from the tables (every mirror's threshold mismatch
+scaled by its gm against gm1, at tt, 27 C, without the mean), and C_CA and
+C_SM on the exact model with small-signal parameters estimated from the
+tables (``src/emmer/tablesignal.py``). The candidates that hold every DC
+constraint and the balance are ranked by their least relative margin over
+the balance, the output error and C_CA + C_SM within 50 pF. The table
+estimate of K_1 is not safe at the cold corners (``tests/misses``), so the
+compensation of the best candidates is confirmed on the ngspice operating
+points of their own netlists, best first, and the first that holds is
+chosen. The output error is scored, not held, until the excursion model sizes
+the first current amplifier against it.
+
+The result of ``emmer size`` on the committed targets (the 160 search lines
+and the 30 UNMET lines of shunt_range left out):
 
 ::
 
-     constraint                 least figure       margin   where (corner, temp, VIN)
-     follower_saturation            154.7 mV    +104.7 mV   sf, 125 C, 1.2 V
-     shunt_saturation               113.5 mV     +63.5 mV   ss, 125 C, 1.2 V
-     input_pair_headroom             28.5 mV      +8.5 mV   sf, -40 C, 1.2 V
-     source_headroom                185.6 mV    +135.6 mV   fs, 125 C, 1.2 V
-     ea_output_low                   53.0 mV     +33.0 mV   sf, -40 C, 1.5 V
-     ea_output_high                  28.6 mV     +28.6 mV   fs, 125 C, 1.5 V
-     mp_drive                 1.251 x i_load       +0.051   sf, -40 C, 1.5 V
-     mp_off_current                   9.7 uA      +9.7 uA   sf, -40 C, 1.2 V
-     vout_noload                    1.0197 V     +10.3 mV   fs, 125 C, 1.5 V
-     quiescent_current               42.9 uA      +7.1 uA   ff, 125 C, 1.5 V
-     Mp 2280/1 um, M1 to M4 3 x 5/1 um, MR3 68 fingers
-     Gm1 25.3 uA/V, Gm2,min 211 uA/V at I_L,min 10.4 uA, C_o1 4.68 pF, C_gd 0.047 pF (tt, 27 C)
-     Closed forms (16) and (12): C_CA = 2.56 pF, C_SM = 16.47 pF, C_CA + C_SM 19.0 pF
-   UNMET quiescent_current (VIN) 71.6 uA at fs, 125 C, 1.2 V: out of reach, see targets
-   UNMET quiescent_current (VIN) 76.4 uA at fs, 125 C, 1.5 V: out of reach, see targets
-     Exact model: C_CA = 3.54 pF, C_SM = 26.09 pF, C_CA + C_SM 29.6 pF, 33.1 pF at the MIM high corner
-     least K_1 1.196 at ff, 27 C, 1.5 V, Gm2 0.712 mS, C_L 1000 pF
-     least K_E 1.312 at fs, -40 C, 1.5 V, Gm2 0.269 mS, C_L 1000 pF
-     least phase margin 56.4 deg at fs, -40 C, 1.5 V, Gm2 0.269 mS, C_L 1000 pF
-     predicted output error at tt, 27 C, 1 mA: |mean| + 3 sigma 29.3 mV (mean 1.72 mV, sigma 9.20 mV), largest M26 7.34 mV, M28 4.23 mV, M29 1.84 mV
-   UNMET output_error (predicted) 29.3 mV against 15 mV: printed, not held by emmer size yet
+    candidate 3: B1 4, B2 1, I_CA 0.75 uA, I_L,min 20 uA, score -0.348: exact model on the ngspice operating points holds K_1, K_E and the phase margin within 50 pF (least K_1 1.327, least K_E 1.323, least phase margin 56.2 deg)
 
-The prediction models the stack with the body effect, the low-voltage cascode
-loads with the cascode falling into triode where the main device has too
-little VSG (the PMOS loads at fs and 125 C), the DC error that this leaves in
-the first current amplifier, and the equilibrium of the pull-up in triode
-against the sinks at no load. Against ngspice it is within 50 mV for the
-saturation margins of M1 to M7 at every corner (table below) and within
-1.5 uA for the quiescent current at fs and 125 C. It underestimates the rise
-of VOUT at no load (19.7 mV against 35 mV at fs, 125 C, 1.5 V, in
-``tests/test_sizing.py``), which is why ``vout_noload`` asks for 10 mV of
-margin.
+    chosen of 160 candidates: B1 4, B2 1, I_CA 0.75 uA, I_L,min 20 uA, score -0.348 (no-load balance +0.240, output error -0.348, C_CA + C_SM +0.471)
+    runner-up: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score -0.129, weakest output error -0.129
+
+    constraint                       least figure                   margin   where (corner, temp, VIN)
+    follower_saturation                  154.7 mV                +104.7 mV   sf, 125 C, 1.2 V
+    shunt_saturation                     113.5 mV                 +63.5 mV   ss, 125 C, 1.2 V
+    input_pair_headroom                   28.5 mV                  +8.5 mV   sf, -40 C, 1.2 V
+    source_headroom                      185.6 mV                +135.6 mV   fs, 125 C, 1.2 V
+    minimum_load                          19.4 uA                  +0.4 uA   sf, -40 C, 1.2 V
+    ea_output_low                         21.6 mV                 +26.9 mV   sf, -40 C, 1.19 V
+    mp_drive                                1.106                   +0.056   sf, -40 C, 1.19 V
+    no_load_balance             38.0 uA, 1.0097 V +0.240 (quiescent current)   ff, 125 C, 1.5 V
+    shunt_range                             1.721                   -8.279   fs, 125 C, 1.2 V, unmet at 30 points
+    no_load_balance             51.1 uA, 1.0364 V -0.023 (quiescent current)   fs, 125 C, 1.5 V, unmet at 1 points
+
+    Mp 2040/1 um, M32 10 x 1/8 um, M1 to M4 3 x 5/1 um
+    Quiescent budget at fs, 125 C, 1.5 V, no load (VFB - VREF 36.4 mV, gate 35.4 mV below VIN, Mp gm 602 uA/V):
+      Mp into M32                  37.8 uA
+      error amplifier               6.9 uA
+      first current amplifier       3.8 uA
+      bias                          2.8 uA
+      margin                       -1.1 uA of 50 uA
+    Closed forms (16) and (12) at tt, 27 C: Gm1 25.3 uA/V, Gm2,min 396 uA/V at 20.7 uA, C_CA 6.11 pF, C_SM 9.81 pF
+    Exact model on the table estimate: C_CA 8.74 pF, C_SM 14.98 pF, least K_1 1.206, least phase margin 55.5 deg
+    Exact model on the ngspice operating points: C_CA = 10.16 pF, C_SM = 21.19 pF, C_CA + C_SM 31.4 pF, 35.0 pF at the MIM high corner
+    least K_1 1.327 at ff, 27 C, 1.5 V, Gm2 0.617 mS, C_L 1000 pF
+    least K_E 1.323 at fs, 125 C, 1.5 V, Gm2 1.13 mS, C_L 1000 pF
+    least phase margin 56.2 deg at fs, -40 C, 1.5 V, Gm2 0.513 mS, C_L 1000 pF
+
+Of the 160 candidates, every one with I_L,min of 22 uA fails minimum_load at
+ff, 125 C, 1.5 V (M32 of 11 fingers reaches 25.0 uA). With B2 of 2 to 4 the
+table estimate finds no C_CA and C_SM within 50 pF at I_CA of 0.25 uA, and
+with B2 = 2 at 0.75 uA ngspice confirms none (the second candidate above).
+The probe of the same design point by hand (B2 = 4, B1 = 4, I_CA = 0.5 uA,
+C_CA + C_SM = 44 pF, loop bench on scratch copies of the netlist) reached a
+phase margin of only 35.5 to 40.8 deg at 1.2 V, no load and 1 nF, while
+B2 = 2 at 2 and 42 pF reached 52.9 to 56.5 deg at three points. The tool's
+answer is therefore B2 = 1 and a small B1 (B = 4), with I_CA raised to
+0.75 uA. Gm1 stays near 25 uA/V, while Gm2,min rises from about 211 uA/V on
+the first schematic to about 400 uA/V with the fixed minimum load, which is
+what holds C_CA + C_SM at 35.0 pF at the MIM high corner (33.1 pF before)
+with a quarter of the old B. The prediction of the output error falls from
+29.3 mV to 15.5 mV, because B1 I_CA falls from 4 uA to 3 uA and M26 grows
+from one to three fingers.
+
+Class-AB range
+~~~~~~~~~~~~~~
+
+At balance M5 carries I_B + I_D1 with its gate at the drain of M3. The
+follower needs that gate above X1 + VDsat3, and M7 leaves it at most
+VIN - VDsat7 on a step, so the shunt's current can rise only by the ratio of
+its current at those two gate voltages. The long, narrow 1/8 um shunts sit in
+strong inversion at balance (VGS5 0.78 to 0.88 V over the corners), and the
+sizing gives them a range of 1.7 (fs, 125 C, 1.2 V) to 6.6 (ff, -40 C,
+1.5 V), against the 10 of the plan. A wider shunt lowers VGS5 and breaks the
+follower: two fingers of M5 and M6 take follower_saturation to -36.5 mV at
+sf, 125 C. A stronger-inversion pair lowers X1, which is the other side of
+the window. On the tables, gm/ID of 20 and 16 (1 um fingers) did not widen the
+range (1.72 became 1.68 and 1.58 at the worst point), while the output-error
+estimate rose from 17.2 to 21.6 and 29.1 mV (design review R8). The ea_drive bench measures the resulting
+class_ab_ratio (about 5 at tt, 27 C and 2.3 to 2.7 at fs, 125 C on the first
+schematic). shunt_range is listed out of reach in the targets, and the load
+steps carry its cost.
 
 Compensation
 ~~~~~~~~~~~~
@@ -211,8 +268,9 @@ on the exact model at the 40 points of least K_E, with C_CA + C_SM at most
 50 pF at the MIM high corner (2.231 fF/um2). Where no pair holds, it prints the
 best pair and where it fails, exits with 1 and writes nothing.
 
-B1 and B2 are chosen in the targets, not searched. The pairs below were
-tried with ``emmer size`` on copies of the targets (scratch runs, not
+On the first schematic (with the leakage replica and I_L,min near 10 uA,
+Gm2,min about 211 uA/V), B1 and B2 were chosen in the targets. The pairs below
+were tried with ``emmer size`` on copies of those targets (scratch runs, not
 committed), each with its own operating points.
 
 .. list-table::
@@ -240,10 +298,11 @@ committed), each with its own operating points.
        ff, 125 C and 1.5 V
    * - 16, 1, 0.25 uA, M26 of 1/2 um
      - 25 uA/V
-     - Committed: C_CA 3.54 pF, C_SM 26.09 pF, least phase margin 56.4 deg
+     - First schematic: C_CA 3.54 pF, C_SM 26.09 pF, least phase margin
+       56.4 deg
 
-A small Gm1 is what the compensation needs, and it comes from B2 = 1, as the
-plan intended (design review R3 puts Gm1 below about 0.4 Gm2,min, here
+On that schematic a small Gm1 was what the compensation needed, and it came
+from B2 = 1, as the plan intended (design review R3 puts Gm1 below about 0.4 Gm2,min, here
 25 uA/V against 211 uA/V). A large B1 then keeps B = 16. I_CA was halved to
 hold the DC current of the first current amplifier, B1 I_CA = 4 uA, inside the
 current budget, and M26 was shortened to 2 um so that R_CA stays between
@@ -276,8 +335,9 @@ Three benches judge the compensation on the schematic:
        the netlist alone with the corner's models and prints ccomp_pf, the
        sum of their capacitance
 
-The worst figures of ``emmer size --dry`` and of ``signoff run
-signoff/ldo.toml --only spec`` on the committed netlist:
+The worst figures of ``emmer size`` and of ``signoff run signoff/ldo.toml
+--only spec`` on the committed netlist (B1 = 4, B2 = 1, I_CA = 0.75 uA,
+C_CA = 10.16 pF, C_SM = 21.19 pF):
 
 .. list-table::
    :header-rows: 1
@@ -286,23 +346,29 @@ signoff/ldo.toml --only spec`` on the committed netlist:
      - emmer size, exact model
      - Benches, schematic
    * - K_1
-     - 1.196 (ff, 27 C, 1.5 V, Gm2 0.71 mS, 1 nF)
-     - 1.154 (sf, -40 C, no load, 100 pF), limit 1
+     - 1.327 (ff, 27 C, 1.5 V, Gm2 0.62 mS, 1 nF)
+     - 1.554 (ss, 125 C, no load, 1 nF), limit 1
    * - K_E
-     - 1.312 (fs, -40 C, 1.5 V, no load, 1 nF)
-     - 1.211 (ff, -40 C, no load, 1 nF), no limit
+     - 1.323 (fs, 125 C, 1.5 V, Gm2 1.13 mS, 1 nF)
+     - 1.264 (ff, -40 C, no load, 1 nF), no limit
    * - Phase margin
-     - 56.4 deg (fs, -40 C, 1.5 V, no load, 1 nF)
-     - 69.4 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
+     - 56.2 deg (fs, -40 C, 1.5 V, no load, 1 nF)
+     - 71.0 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
    * - C_CA + C_SM
-     - 29.6 pF, 33.1 pF at the MIM high corner
-     - 29.6 pF (tt) to 33.1 pF (ss), limit 50 pF
+     - 31.4 pF, 35.0 pF at the MIM high corner
+     - 27.8 pF (ff) to 35.0 pF (ss), limit 50 pF
 
-At the bench's own least K_1 point the tool gives 1.204 against 1.154
-(``tests/test_stability.py``). The phase margin of the exact model is 10 to
-14 deg below the Tian probe's at no load and 1 nF (56.4 against 70.0 deg at
-fs, -40 C, 1.5 V), which ``tests/misses`` lists, because the cause is not
-found. The sizing is pessimistic there. The loop bench's phase margin agrees
+The openloop fit takes a band of half a decade above unity gain. At 0.1 mA
+and 100 pF the third pole of this design lies near 3 MHz, a decade above that
+band, and the fit put it in the right half plane. Where every right-half-plane
+pole of a fit lies above its band, the fit is taken again up to a decade and a
+half above unity gain, and the point fails if the pole stays there
+(``tests/test_openloop.py``, on the bench's own data at tt, -40 C). K_1 at such
+points is large (above 9) and far from the limit. On the first schematic the
+tool gave 1.204 against the bench's 1.154 at the bench's least K_1 point. The
+phase margin of the exact model is 10 to 15 deg below the Tian probe's at no
+load and 1 nF (56.4 against 70.0 deg at fs, -40 C, 1.5 V on the first
+schematic), which ``tests/misses`` lists, because the cause is not found. The sizing is pessimistic there. The loop bench's phase margin agrees
 with a loop broken by a large inductor within 0.01 deg (``tests/test_loop.py``),
 and the openloop fit's T(0) with the data at 1 mHz within 1e-5.
 
@@ -325,30 +391,36 @@ value at 1.5 V. The figures below come from ``signoff run signoff/ldo.toml
      - Iq at 1.2 V, -40 / 27 / 125 C
      - Iq at 1.5 V, -40 / 27 / 125 C
    * - tt
-     - 120.1 / 124.1 / 129.8
-     - 21.7 / 23.0 / 27.8
-     - 24.8 / 25.6 / 30.4
+     - 131.3 / 136.3 / 143.0
+     - 31.1 / 33.1 / 35.6
+     - 36.1 / 37.3 / 39.2
    * - ss
-     - 144.7 / 143.5 / 144.5
-     - 20.6 / 22.0 / 24.0
-     - 23.6 / 24.6 / 26.3
+     - 157.2 / 157.1 / 158.9
+     - 29.3 / 31.5 / 33.7
+     - 34.2 / 35.7 / 37.3
    * - ff
-     - 103.8 / 110.3 / 120.3
-     - 22.8 / 24.2 / 42.0
-     - 26.1 / 26.9 / 46.0
+     - 113.9 / 121.5 / 132.6
+     - 32.9 / 34.8 / 39.5
+     - 38.1 / 39.1 / 43.6
    * - sf
-     - 164.5 / 157.4 / 153.6
-     - 20.5 / 22.0 / 23.7
-     - 23.7 / 24.7 / 25.9
+     - 177.9 / 171.9 / 168.8
+     - 29.2 / 31.6 / 33.9
+     - 34.3 / 35.8 / 37.3
    * - fs
-     - 97.8 / 105.6 / 121.3
-     - 22.8 / 24.8 / 70.2
-     - 26.0 / 27.6 / 77.5
+     - 107.6 / 116.4 / 133.5
+     - 33.0 / 34.8 / 51.2
+     - 38.0 / 39.1 / 58.4
 
-The dropout holds at every point, with the least margin at sf and -40 C. The
+The dropout holds at every point, with the least margin at sf and -40 C
+(177.9 mV, against 164.5 mV for the 2280 um Mp of the first schematic). The
 quiescent current holds everywhere except at fs and 125 C, which stays open
-(next section). The line regulation is 4.7 to 11.3 mV/V and the load
-regulation at most 2.7 mV/mA (fs, 125 C).
+(Quiescent current at fs and 125 C). It is 10 to 12 uA higher than on the
+first schematic at the other points, because the fixed minimum load of about
+20 uA replaces the 10 uA sink and the leakage replica. The line regulation is
+3.8 to 10.7 mV/V and the load regulation at most 4.2 mV/mA (fs, 125 C,
+1.2 V). The dc bench also prints gate_gap_mv, the gate's distance below VIN at
+no load, and gate_low_mv, the gate at the dropout point, which
+``tests/test_balance.py`` compares with the sizing.
 
 Load steps, start-up and supply rejection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -372,39 +444,49 @@ committed netlist, over every corner, temperature and input voltage:
      - Greatest
      - Limit
    * - Undershoot, 1 nF (mV)
-     - 102.7 (sf, -40 C, 1.5 V)
-     - 293.1 (fs, 125 C, 1.2 V)
+     - 104.7 (sf, -40 C, 1.5 V)
+     - 315.3 (fs, 125 C, 1.2 V)
      - at most 100
    * - Overshoot, 1 nF (mV)
-     - 162.1 (ff, -40 C, 1.2 V)
-     - 327.6 (fs, 125 C, 1.5 V)
+     - 161.1 (sf, -40 C, 1.5 V)
+     - 333.7 (fs, 125 C, 1.5 V)
      - at most 100
    * - Settling (us)
-     - 4.5
-     - 21.4
+     - 3.5
+     - 18.0
      - none
    * - VOUT at 100 us of start-up (V)
      - 0.999 (sf, -40 C, 1.2 V)
-     - 1.035 (fs, 125 C, 1.5 V)
+     - 1.048 (fs, 125 C, 1.2 V)
      - 0.95 to 1.05
    * - PSRR at 1 kHz (dB)
-     - 25.2 (ss, 125 C)
-     - 34.3 (ff, -40 C)
+     - 24.3 (sf, -40 C)
+     - 36.8 (ff, -40 C)
      - at least 40 (stretch)
+   * - class_ab_ratio of ea_drive
+     - 1.90 (fs, 125 C, 1.2 V)
+     - 9.73 (sf, -40 C, 1.5 V)
+     - none (stretch)
 
-Start-up holds everywhere. Both load-step rows miss at every point, and the
-rejection misses its stretch target. The loop crosses unity at 30 to 60 kHz
-(loop bench), set by the small Gm1 that the compensation needs, so the loop
-cannot follow a 1 us edge. Within the edge the output is held by Mp alone,
-whose gate follows VOUT through C_SM and the current amplifier, and the
-undershoot barely changes from 1 nF to 100 pF (194 mV against 189 mV at tt,
-27 C). The step then sees roughly the output resistance of the pass device,
+Start-up holds everywhere, with 2 mV left at fs, 125 C, 1.2 V, where the
+no-load balance lifts VOUT. Both load-step rows miss at every point, a little
+more than on the first schematic (102.7 to 293.1 mV and 162.1 to 327.6 mV),
+and the rejection misses its stretch target. The ea_drive bench holds the
+gate at its 1 mA and 10 mA voltages and steps V_D from -200 to 200 mV. Its
+class-AB ratio, the peak current into the gate at 100 mV over the quiescent
+one, is the range of the shunts seen at the gate (Class-AB range). The loop crosses unity at 23 to 371 kHz over
+the loads (loop bench), set by the small Gm1 that the compensation needs, so
+the loop cannot follow a 1 us edge. Within the edge the output is held by Mp
+alone, whose gate follows VOUT through C_SM and the current amplifier, and
+the undershoot barely changes from 1 nF to 100 pF (203.6 mV against 196.9 mV
+at tt, 27 C, 1.2 V). The step then sees roughly the output resistance of the pass device,
 about 1/Gm2, so 9 mA moves VOUT by some hundreds of mV. A charge balance on
 C_L over the loop's response time does not describe it, and
 ``tests/test_transient.py`` keeps that hand calculation as a listed miss.
-Meeting 100 mV needs a faster loop or a second, fast path to the gate, which
-is a change of the architecture and has not been attempted yet. The rows
-stay open with their best figures.
+The search of ``emmer size`` has no model of the excursion yet, so it cannot
+trade the gate drive (B2, B I_CA and the class-AB range) against the
+compensation. The rows stay open with their best figures until the
+excursion model is built.
 
 Output error
 ~~~~~~~~~~~~
@@ -425,8 +507,8 @@ from the device's gate to VOUT, found with a 1 mV step on each gate in a copy
 of the netlist at tt, 27 C, 1.2 V and 1 mA. The gain holds the scaling of
 design review R8 (a mirror device's share is its gm over that of M1, times the
 mirror gain) and the current-amplifier term of R7. ``emmer size`` prints the
-prediction. The largest contributors (``python -m emmer.mismatch
-ldo/ldo.spice``):
+prediction. The largest contributors on the committed netlist (``python -m
+emmer.mismatch ldo/ldo.spice``):
 
 .. list-table::
    :header-rows: 1
@@ -439,51 +521,51 @@ ldo/ldo.spice``):
      - Sigma at VOUT (mV)
      - Share of variance
    * - M26
-     - 1/2 x 1
-     - 7.70
+     - 1/2 x 3
+     - 4.45
      - 8.7
-     - 1.15
-     - 7.35
-     - 64 %
+     - 0.86
+     - 3.18
+     - 45 %
    * - M28
-     - 5/4 x 1
-     - 1.22
+     - 5/4 x 3
+     - 0.70
      - 22.8
-     - 3.51
-     - 4.23
-     - 21 %
+     - 2.64
+     - 1.83
+     - 15 %
    * - M29
-     - 1/2 x 16
-     - 1.93
+     - 1/2 x 12
+     - 2.22
      - 8.8
-     - -1.15
-     - 1.84
-     - 4 %
-   * - M27
-     - 5/1 x 1
-     - 4.87
-     - 17.5
-     - 0.41
-     - 1.84
-     - 4 %
+     - -0.86
+     - 1.59
+     - 11 %
    * - M31
-     - 5/4 x 16
-     - 0.31
+     - 5/4 x 12
+     - 0.35
      - 22.8
-     - -3.44
-     - 1.04
-     - 1 %
+     - -2.58
+     - 0.90
+     - 4 %
+   * - M16, M22
+     - 5/2 x 1
+     - 1.73
+     - 22.7
+     - -0.48, 0.48
+     - 0.81 each
+     - 3 % each
    * - M1 to M4
      - 5/1 x 3
      - 1.41
      - 25.3
-     - 0.48 to 0.52
-     - 0.67 to 0.72 each
-     - 2 %
+     - 0.49 to 0.51
+     - 0.68 to 0.71 each
+     - 2 % each
 
-Every other device gives less than 0.9 mV. The prediction is a mean of
-1.72 mV (the systematic error of the nominal netlist) and a sigma of 9.20 mV,
-so abs(mean) + 3 sigma is 29.3 mV. The gains agree with dc runs within 5 %
+Every other device gives less than 0.8 mV. The prediction is a mean of
+1.31 mV (the systematic error of the nominal netlist) and a sigma of 4.72 mV,
+so abs(mean) + 3 sigma is 15.5 mV. The gains agree with dc runs within 5 %
 (``tests/test_mismatch.py``).
 
 .. list-table:: Output error at tt, 1 mA, schematic
@@ -496,25 +578,34 @@ so abs(mean) + 3 sigma is 29.3 mV. The gains agree with dc runs within 5 %
      - abs(mean) + 3 sigma (mV)
    * - Prediction (``emmer size``)
      - 
-     - 1.72
-     - 9.20
-     - 29.3
+     - 1.31
+     - 4.72
+     - 15.5
    * - ``signoff run signoff/ldo.toml --only spec`` (seeds 1 to 40)
+     - 40
+     - 1.94
+     - 4.44
+     - 15.2
+   * - First schematic (B1 = 16, I_CA = 0.25 uA), the same run
      - 40
      - 2.88
      - 9.34
      - 30.9
-   * - ``make mc`` (seed 1, ngspice seeds 10001 to 10300)
+   * - First schematic, ``make mc`` (seed 1, ngspice seeds 10001 to 10300)
      - 300
      - 2.06
      - 9.33
      - 30.0
 
-The row misses its 15 mV by a factor of two. As design review R7 foresaw,
-the first current amplifier gives 94 % of the variance: its input M26 is small
-and its current source M28 runs in weak inversion, and any error in
-B1 I_CA = 4 uA reaches the EA output through B2. Three attempts on copies of
-the targets (``emmer size --dry``, not committed) did not close it:
+The row misses its 15 mV by 0.25 mV. The first current amplifier still gives
+76 % of the variance, as design review R7 foresaw, but with B1 = 4 its DC
+current B1 I_CA is 3 uA instead of 4 uA, and its input M26 has three unit
+fingers instead of one, so the sigma at the output halved. The search of
+``emmer size`` scores this figure from the tables (20.2 mV for the committed
+candidate, so the table estimate is pessimistic by about a third) but does not
+hold it yet. On the first schematic three attempts at larger CA devices
+(``emmer size --dry`` on copies of the targets, not committed) did not close
+it:
 
 .. list-table::
    :header-rows: 1
@@ -530,59 +621,139 @@ the targets (``emmer size --dry``, not committed) did not close it:
    * - The NMOS bias unit (M28 and its mirrors) of 1/8 um
      - Holds the compensation, but the prediction stays at 29.3 mV
 
-The trade is the one of R7: the area that the matching needs puts capacitance
-at node CA, which the compensation cannot take at this Gm1. The rows
-``ldo:spec:output_error`` and its schematic item stay open with 30.9 mV.
+The trade is the one of R7 and R13: the area that the matching needs puts
+capacitance at node CA and slows the fast path. The rows
+``ldo:spec:output_error`` and its schematic item stay open with 15.25 mV.
 
 Quiescent current at fs and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At fs and 125 C, Mp (2280/1 um) leaks 21 uA at VIN = 1.2 V and 24 uA at
-1.5 V with its gate at VIN. With no external load all of the current of Mp
-goes into the sinks, so the quiescent current is at least the leakage plus the
-error amplifier and its bias (15 to 20 uA), about 40 uA, before the sinks
-take anything beyond the leakage. The EA holds the gate only when Mp
-carries more than its leakage. If the sinks take less, the gate sits at VIN,
-VOUT rises until M32 takes the leakage, and the rise breaks the vout_noload
-constraint (1.04 V) and eats the room left for offset. With the gate a few
-tens of mV below VIN the pull-up M19 is in triode, and VFB must rise above
-VREF to cut I_D1, which both moves VOUT and raises M32. The sink ratio is the
-choice between the two figures. Mp cannot be made smaller for less leakage,
-because 10 mA at 200 mV at sf and -40 C sets its width, and a longer channel
-leaks only about 17 % less per unit of drive (L = 1.5 um against 1 um) at
-more than twice the gate area.
+With no external load the whole current of Mp flows into M32, and the error
+amplifier holds the gate where Mp passes what M32 sinks. At fs and 125 C the
+fast PMOS devices run close to their own off-current. Mp (2040/1 um) passes
+the 20 uA of the minimum load with its gate only about 10 mV below VIN, and
+the pull-up M19 with M20 is in triode there. The PMOS load M17 (16 fingers of
+10/1 um) carries I_D1 with a VSG of about 26 mV, so it can never saturate,
+while its mirror M13 is held in saturation by its cascode and carries two to
+three times I_D1 / 2. That excess pull-down must be balanced by the pull-up in
+triode, which needs I_D2 above I_B, so VFB rises above VREF and M32, on
+I_B + I_D2, sinks 35 to 45 uA instead of 20 uA. The gate then settles 35 to
+45 mV below VIN.
 
-The attempts, at fs, 125 C and 1.5 V, with the dc bench on scratch copies of
-the netlist (not committed):
+``emmer size`` solves this no-load balance (design review R11) and prints
+its quiescent budget by branch. The table sets it beside the branch currents
+of one ngspice operating point of ``ldo/ldo.spice`` at no load (scratch deck,
+not committed): Mp, the error amplifier with the second current amplifier (M7,
+M8, M17, M18, M13 and M19), the first current amplifier (M26 and M29), and the
+bias (IBIAS, M25, M11 and M33).
+
+.. list-table:: Quiescent current at no load by branch (uA), sizing / ngspice
+   :header-rows: 1
+
+   * - Point
+     - Mp into M32
+     - Error amplifier
+     - First current amplifier
+     - Bias
+     - Total
+     - VOUT (V)
+   * - fs, 125 C, 1.5 V
+     - 37.8 / 43.5
+     - 6.9 / 8.0
+     - 3.8 / 3.8
+     - 2.8 / 3.1
+     - 51.1 / 58.4
+     - 1.0364 / 1.0441
+   * - tt, 27 C, 1.5 V
+     - 21.9 / 24.7
+     - 5.4 / 5.9
+     - 3.8 / 3.7
+     - 2.8 / 3.1
+     - 33.8 / 37.3
+     - 1.0000 / 1.0028
+   * - tt, 27 C, 1.2 V
+     - 20.7 / 21.4
+     - 5.0 / 5.2
+     - 3.8 / 3.6
+     - 2.8 / 2.9
+     - 32.2 / 33.1
+     - 1.0000 / 1.0014
+
+The prediction is about 7 uA low at fs, 125 C, 1.5 V, nearly all of it in
+the Mp branch, because the model mirrors less excess pull-down onto the gate
+than ngspice (0.90 against 1.16 uA through M16 and M22), so its VOUT and the
+current of M32 settle lower. ``tests/test_balance.py`` holds the comparison,
+and ``tests/misses`` lists the quiescent current and VOUT there. The gate's
+distance below VIN agrees within 10 mV (35.4 against 44.3 mV). The levers were tried with the dc
+bench at fs, 125 C on netlists that ``emmer size`` wrote for the committed
+candidate with one change each (scratch runs, not committed). The headroom is
+the sizing's input_pair_headroom at sf, -40 C, 1.2 V, whose least margin must
+be positive.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Iq (uA)
-     - VOUT at no load (V)
-   * - First schematic: replica sink 1.25 times the leakage, I_CA = 1 uA
-     - 85.3
-     - 1.048
-   * - Leakage sink cut to one finger of MR3 (0.02 times), M32 alone
-     - 58.0
-     - 1.077
-   * - Leakage sink 0.83, 1.25 and 1.88 times the leakage by the MR3 to MR2
-       ratio
-     - 69.5, 79.7, 97.1
-     - 1.045, 1.035, 1.027
-   * - I_CA and the cascode-bias branches halved (0.5 uA), sink 1.25 times
-     - 75.1
-     - 1.032
-   * - Sink 1.5 times, CA input 1/4 um, B1 = 5, B2 = 4
-     - 78.0
-     - 1.029
-   * - Committed: sink 1.5 times, B1 = 16, B2 = 1, I_CA = 0.25 uA
-     - 77.5
-     - 1.035
+     - Iq at 1.5 / 1.2 V (uA)
+     - Gate below VIN, 1.5 V (mV)
+     - Headroom margin (mV)
+     - Output error predicted (mV)
+   * - Committed: loads 16 x 10/1 um, M32 10 fingers
+     - 58.4 / 51.2
+     - 44.3
+     - +8.5
+     - 15.5
+   * - Loads 8 x 10/1 um
+     - 55.0 / 48.2
+     - 40.4
+     - -26.0
+     - 15.8
+   * - Loads 8 x 10/1 um, pair at gm/ID 20 (1 um fingers) for the headroom
+     - 55.8 / 48.5
+     - 42.1
+     - +37.0
+     - 20.6
+   * - Loads 16 x 10/2 um
+     - 52.9 / 46.6
+     - 37.4
+     - -38.1
+     - 15.6
+   * - M32 9 fingers (I_L,min 18 uA, below the 19 uA of minimum_load)
+     - 56.2 / 49.0
+     - 41.0
+     - +8.5
+     - 15.5
+   * - Loads 8 x 10/1 um and M32 9 fingers
+     - 52.8 / 46.1
+     - 36.9
+     - -26.0
+     - 15.8
+   * - Sources M7, M8, M25 and M11 at L = 4 um
+     - 57.6 / 50.4
+     - 43.5
+     - +8.5
+     - 15.3
+   * - The same at L = 4 um with loads 16 x 10/2 um
+     - 52.0 / 45.8
+     - 36.4
+     - -38.1
+     - 15.4
+   * - Sources at L = 8 um, loads 8 x 10/2 um
+     - 51.0 / 44.4
+     - 35.5
+     - -72.0
+     - 15.7
 
-No attempt meets both limits. The row ``ldo:spec:iq/schematic`` stays open
-with the best figure of the committed design, 77.5 uA.
+The loads are the lever that matters: fewer or longer fingers raise their VSG
+at fs, 125 C and cut the excess of M13, but they raise it at sf, -40 C as well,
+where M1 then loses its saturation at 1.2 V. A stronger-inversion pair gives
+the headroom back and costs output error (design review R8), and still leaves
+55.8 uA. None of the attempts reaches 50 uA at 1.5 V. At 1.2 V the committed
+design gives 51.2 uA and the attempts 44.4 to 50.4 uA. The earlier design with the
+leakage replica reached 77.5 uA at the same point. The row
+``ldo:spec:iq/schematic`` stays open with the best figure of the committed
+design, 58.4 uA, and the balance at fs, 125 C is listed out of reach in the
+targets.
 
 Operating points
 ~~~~~~~~~~~~~~~~
@@ -596,7 +767,7 @@ the CA input M26 with M29 are in triode at fs and 125 C, where the VSG of a
 wide lvt PMOS at 1 uA falls to a few tens of mV. The low-voltage cascodes
 cannot hold there. The mirrors still work, with the errors that the sizing
 models. The prediction for M8 assumes the balance I_D2 = I_B, while at fs and
-125 C the output sits above VREF and I_D2 is larger, so M8 has 59 mV less
+125 C the output sits above VREF and I_D2 is larger, so M8 has 54 mV less
 than predicted (``tests/misses``).
 
 .. begin emmer op
@@ -623,43 +794,43 @@ than predicted (``tests/misses``).
      - 69
      - 
    * - M3
-     - 157
+     - 160
      - sf, 125 C
      - weak inversion
      - 155
      - 
    * - M4
-     - 173
+     - 171
      - sf, 125 C
      - weak inversion
      - 155
      - 
    * - M5
-     - 109
+     - 104
      - fs, 125 C
      - saturation
      - 116
      - 
    * - M6
-     - 68
+     - 73
      - fs, 125 C
      - saturation
      - 116
      - 
    * - M7
-     - 169
+     - 165
      - fs, 125 C
      - saturation
      - 186
      - 
    * - M8
-     - 127
+     - 132
      - fs, 125 C
      - saturation
      - 186
-     - differs by 59 mV
+     - differs by 53 mV
    * - M9
-     - -147
+     - -146
      - fs, 125 C
      - triode
      - 
@@ -683,61 +854,61 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M13
-     - 134
+     - 133
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M14
-     - 463
+     - 464
      - fs, -40 C
      - weak inversion
      - 
      - 
    * - M15
-     - 77
+     - 76
      - sf, 125 C
      - weak inversion
      - 
      - 
    * - M16
-     - 83
+     - 85
      - fs, 125 C
      - saturation
      - 
      - 
    * - M17
-     - -39
+     - -38
      - fs, 125 C
      - weak, triode
      - 
      - 
    * - M18
-     - -33
+     - -34
      - fs, 125 C
      - weak, triode
      - 
      - 
    * - M19
-     - 114
+     - 116
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M20
-     - 46
+     - 55
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M21
-     - 166
+     - 159
      - sf, -40 C
      - weak inversion
      - 
      - 
    * - M22
-     - 88
+     - 89
      - fs, 125 C
      - saturation
      - 
@@ -785,7 +956,7 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M30
-     - 500
+     - 501
      - fs, 125 C
      - weak inversion
      - 
@@ -797,7 +968,7 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M32
-     - 544
+     - 546
      - fs, 125 C
      - saturation
      - 
@@ -821,27 +992,9 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M36
-     - 49
+     - 48
      - sf, 125 C
      - weak inversion
-     - 
-     - 
-   * - MR1
-     - 568
-     - fs, 125 C
-     - weak inversion
-     - 
-     - 
-   * - MR2
-     - 62
-     - sf, 27 C
-     - weak inversion
-     - 
-     - 
-   * - MR3
-     - 843
-     - fs, 125 C
-     - saturation
      - 
      - 
 

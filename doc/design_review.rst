@@ -7,8 +7,10 @@ circuit of Section IV of "A 50-mA 1-nF Low-Voltage Low-Dropout Voltage
 Regulator for SoC Applications" (Giustolisi, Palumbo and Spitale, ETRI
 Journal, 2010), cited below as the reference paper. The first review of the
 plan, made before design work, found the faults R1 to R7 below, the second
-round after the first layout found R8 and R9, and the table
-gives the test or run that covers each.
+round after the first layout found R8 and R9, and the third round, on the
+change to the reference paper's operating point (a fixed minimum load, B1 and
+B2 from a search, the no-load balance and the class-AB range), found R10 to
+R13. The table gives the test or run that covers each.
 
 So far the repository, CI, the laygo2 technology, the tool's small-signal
 model and design equations with their check against ngspice, the DC sizing of
@@ -68,7 +70,8 @@ Findings
        (``test_footnote_relation_disagrees_on_the_regulator``) shows, at
        tt, 27 C, 10 mA and 1 nF, K_E of 4.95 from the poles against 573 from
        the phase margin of 99 deg. The signoff row k1 is met on the schematic
-       at every point (least 1.154).
+       at every point (least 1.554 on the present design, 1.154 on the first
+       schematic).
    * - R3
      - The exact K_1 minimum is 0.46 at 100 pF, and the small C_gd of Mp
        with a 20 to 40 MHz current-amplifier pole gives 0.92 to 0.99, against
@@ -88,14 +91,15 @@ Findings
        ``tests/test_checkmodel.py`` (``test_k1_minimum_collapses_at_100pF``
        and ``test_sweep_ends``). On the regulator: ``emmer size`` sizes C_CA
        and C_SM on the exact model with C_X and the regulator's own
-       parameters at every point to K_1 of 1.15 and K_E of 1.3 (least 1.196
-       and 1.312), and ``tests/test_stability.py``
-       (``test_k1_collapse_at_100pF_and_the_sizing``) shows the closed forms
-       leaving the exact K_1 at 100 pF at 1.010 against 1.156 by equation
-       (10), while the sized pair holds 1.204. Gm1 is 25 uA/V against a
-       Gm2,min of 211 uA/V, and C_CA + C_SM is 33.1 pF at the MIM high
-       corner. The signoff rows k1, phase_margin and ccomp are met on the
-       schematic; on the extracted netlist they wait for the layout.
+       parameters at every point to K_1 of 1.15 and K_E of 1.3 (least 1.327
+       and 1.323 on the present design). On the first schematic (B = 16)
+       ``tests/test_stability.py`` (``test_k1_collapse_at_100pF_and_the_sizing``)
+       showed the closed forms leaving the exact K_1 at 100 pF at 1.010
+       against 1.156 by equation (10). On the present design (B1 = 4, B2 = 1)
+       the exact K_1 at 100 pF lies above equation (10), so that case is now
+       a listed miss. C_CA + C_SM is 35.0 pF at the MIM high corner. The
+       signoff rows k1, phase_margin and ccomp are met on the schematic; on
+       the extracted netlist they wait for the layout.
    * - R4
      - At 125 C the drain-source voltage of M3 (VGS3 + VGS5 - VREF) is 7 to
        40 mV against a VDsat of about 75 mV, so I_D1 grows to 3 to 7 uA and
@@ -179,6 +183,57 @@ Findings
        (``test_stack_saturated_where_the_review_asked``) shows M1, M5 and M6
        in saturation at sf, -40 C and at ss, ff and fs, 125 C, at 1.2 V. The
        quiescent current takes M32 at VOUT from the tables.
+
+   * - R10
+     - A 1.83 mm Mp sized at VIN 1.2 V and VOUT 1.0 V carries 9.63 mA at the
+       dropout row's own point (VIN 1.19 V, VOUT 0.99 V) at sf, -40 C, and
+       9.23 mA with the 8.3 mV strap drop of the extracted pass cell.
+     - High
+     - Mp is sized at VIN 1.19 V and VOUT 0.99 V with the 0.83 ohm of the
+       straps and a drive margin of 1.05, at the weakest corner and
+       temperature, with the gate at the lowest voltage that the pull-down
+       reaches there (ea_output_low).
+     - ``tests/test_sizing.py``: Mp at the row's own point with the straps
+       comes out wider than at 1.2 V and 1.0 V. The dc bench prints
+       gate_low_mv, which ``tests/test_balance.py`` compares with the
+       prediction at sf, -40 C, and the dropout/schematic row of signoff.
+   * - R11
+     - At fs, 125 C, 1.5 V the gate must sit within 20 mV of VIN for Gm2,min,
+       which puts the pull-up in triode, raises I_D2 and with it M32, so the
+       quiescent budget, VOUT and Gm2,min cannot be met one at a time.
+     - High
+     - ``emmer size`` solves the no-load balance at fs and ff, 125 C, 1.5 V as
+       one operating point (Mp from the combined-model tables at the gap, the
+       pull-up in triode, M32 on I_B + I_D2) and holds the quiescent current,
+       VOUT and Mp's gm against sink.gm_over_current times I_L,min there as
+       the constraint no_load_balance. The leakage replica is gone.
+     - ``tests/test_sizing.py`` (each part just past its limit) and
+       ``tests/test_balance.py`` (the balance against the dc bench at fs,
+       125 C, 1.5 V). The balance at fs, 125 C is excused in the targets
+       because the quiescent current there is out of reach; the iq/schematic
+       row of signoff carries it.
+   * - R12
+     - The gate swing of Mp from 1 mA to 10 mA is 304 mV (sf, -40 C) to 586 mV
+       (fs, 125 C), and an ea_drive bench with the gate at its no-load voltage
+       misstates the amplifier's drive there.
+     - Medium
+     - The ea_drive bench holds the gate at its 1 mA and 10 mA voltages at
+       every corner and VIN and prints the quiescent and peak currents and
+       class_ab_ratio.
+     - ``tests/test_ea_drive.py`` (the pull-up against B2 / 2 I_D2 exp(V_D /
+       n U_T) at tt, 27 C) and the stretch row class_ab_ratio. The excursion
+       model that uses these currents is not built yet.
+   * - R13
+     - The 11 mV output-error estimate for B1 = 5 and B2 = 4 scaled the first
+       schematic, whose fast path took 1.8 us. At tau = 0.3 us the gain from
+       M26 to VOUT is about 2.6, and M26 with M29 give about 13 mV.
+     - Medium
+     - The search scores each candidate's output error at its own I_CA, B1,
+       B2 and device sizes from the tables, and the chosen one is predicted
+       again on its ngspice operating point.
+     - Not covered yet. The trade against the speed of the fast path needs
+       the excursion model, and the output-error prediction is printed, not
+       held (pending row emmer:tool:sizing).
 
 Leakage of Mp against the M32 sink
 ----------------------------------

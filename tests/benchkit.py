@@ -8,6 +8,23 @@ import numpy as np
 
 from emmer import devices, simulate
 
+# VOUT of the regulator with no external load, one operating point
+NO_LOAD_OP = """Operating point of the regulator with no external load
+
+vin vin 0 {vdd}
+vref vref 0 1.0
+ibias 0 ibias 1u
+xdut vin 0 vref out out ibias ldo
+
+.control
+set num_threads=1
+op
+let vout_op = v(out)
+print vout_op
+.endc
+.end
+"""
+
 
 def with_lines(deck, lines):
     """The deck with lines put in after its title line."""

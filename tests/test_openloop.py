@@ -369,3 +369,32 @@ def test_bench_gain_at_low_frequency(bench):
           f"largest v(fb) {np.max(np.abs(returned)):.2e}")
     assert result.T0 == pytest.approx(abs(transfer[0]), rel=1e-3)
     assert abs(transfer[0].imag) < 1e-2 * transfer[0].real
+
+
+def test_third_pole_beyond_the_band_takes_the_wide_band(root, tmp_path):
+    # A bench run whose third pole lies a decade above the half-decade band (tests/cases/openloop_0.1mA_100pF.txt)
+    case = root / "tests" / "cases" / "openloop_0.1mA_100pF.data"
+    data = openloop.read(case)
+    with pytest.raises(openloop.OutOfBand) as caught:
+        openloop.fit(*data, "0.1mA_100pF")
+    print(f"half-decade band: {caught.value}")
+
+    (tmp_path / case.name).write_text(case.read_text())
+    result = openloop.fit_point(tmp_path, "0.1mA_100pF")
+    print(f"wide band to {result.band[1]:.3g} Hz: poles {result.poles / (2 * np.pi)} Hz, k1 {result.k1:.3g}")
+    assert result.band[1] > 10 * result.unity
+    assert all(pole.real < 0 for pole in result.poles)
+
+
+def test_right_half_plane_pair_fails_in_both_bands(tmp_path):
+    # The mirrored pair of test_right_half_plane stays in the right half plane over the wide band too
+    pair = (2e5 + 5e5j, 2e5 - 5e5j)
+    transfer = from_roots(1000.0, (-100.0, *pair))
+    with pytest.raises(openloop.FitError, match="right half plane"):
+        fit(transfer)
+
+    lines = [" ".join(openloop.HEADER)]
+    lines += [f"{f:.10e} {t.real:.10e} {t.imag:.10e} 0 0" for f, t in zip(FREQUENCY, transfer)]
+    (tmp_path / openloop.file_name("0A_1nF")).write_text("\n".join(lines) + "\n")
+    with pytest.raises(openloop.FitError, match="0A_1nF: .*right half plane"):
+        openloop.fit_point(tmp_path, "0A_1nF")

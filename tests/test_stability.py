@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from emmer import compensation, devices, model, openloop, simulate, sizing, smallsignal, table
+from emmer import compensation, devices, exact, model, openloop, simulate, sizing, smallsignal, table
 
 LOADS = {"0A": 0, "0.1mA": 1, "1mA": 2, "10mA": 3}
 
@@ -37,12 +37,23 @@ def tool(extracted, capacitors, key, load, c_load):
     return compensation.k1(coefficients), compensation.ke(coefficients), model.phase_margin(params)[0]
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses: at sf, -40 C, no load and 100 pF the exact model "
+                                       "gives K_1 2.10 where the openloop fit gives 1.56")
 def test_k1_against_openloop_bench(root, tmp_path, extracted, capacitors):
-    # The bench's least K_1 lies at sf, -40 C, no load and 100 pF
+    # The first schematic's least K_1 of the bench lay at sf, -40 C, no load and 100 pF
     _, folder = run_bench(root, "openloop", "sf", -40, 1.2, tmp_path)
     fitted = openloop.fit_point(folder, "0A_100pF")
     k1, _, _ = tool(extracted, capacitors, ("sf", -40, 1.2), "0A", 100e-12)
     print(f"K_1 at sf, -40 C, 1.2 V, no load, 100 pF: tool {k1:.3f}, bench {fitted.k1:.3f}")
+    assert k1 == pytest.approx(fitted.k1, rel=0.10)
+
+
+def test_k1_against_openloop_bench_at_its_least(root, tmp_path, extracted, capacitors):
+    # The present design's least K_1 of the bench lies at ss, 125 C, no load and 1 nF
+    _, folder = run_bench(root, "openloop", "ss", 125, 1.2, tmp_path)
+    fitted = openloop.fit_point(folder, "0A_1nF")
+    k1, _, _ = tool(extracted, capacitors, ("ss", 125, 1.2), "0A", 1e-9)
+    print(f"K_1 at ss, 125 C, 1.2 V, no load, 1 nF: tool {k1:.3f}, bench {fitted.k1:.3f}")
     assert k1 == pytest.approx(fitted.k1, rel=0.10)
 
 
@@ -66,12 +77,14 @@ def test_footnote_relation_disagrees_on_the_regulator(extracted, capacitors):
     assert from_margin > 3 * ke
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses: on the design with B = 4 the exact K_1 at 100 pF "
+                                       "lies above equation (10), so the collapse of design review R3 does not show")
 def test_k1_collapse_at_100pF_and_the_sizing(extracted, capacitors):
     # Design review R3 on the regulator: the closed forms leave the exact K_1 at 100 pF well below
     # equation (10), while the exact sizing holds 1.15 there
-    arrays, where = sizing.operating_set(extracted, [100e-12])
+    arrays, where = exact.operating_set(extracted, [100e-12])
     for c_ca, c_sm, holds in ((2.56e-12, 16.47e-12, False), (*capacitors, True)):
-        k1, _ = sizing.exact_k(arrays, c_ca, c_sm)
+        k1, _ = exact.exact_k(arrays, c_ca, c_sm)
         index = int(np.argmin(k1))
         predicted = compensation.k1_min(arrays["B"][index], c_ca, c_sm + arrays["C_gd"][index])
         print(f"C_CA {c_ca * 1e12:.2f} pF, C_SM {c_sm * 1e12:.2f} pF: exact least K_1 {k1[index]:.3f} "
@@ -85,8 +98,8 @@ def test_compensation_picks_the_worst_point_in_either_order(extracted):
     weak, strong = extracted[("fs", -40, 1.5)], extracted[("sf", 125, 1.2)]
     targets = {"spec": {"c_load": [1e-9]}, "compensation": {"k1_min": 0.1, "ke_min": 0.1, "pm_min": 0.0,
                                                             "ccomp": 100e-12}}
-    first = sizing.compensate_exact({("fs", -40, 1.5): weak, ("sf", 125, 1.2): strong}, targets)
-    second = sizing.compensate_exact({("sf", 125, 1.2): strong, ("fs", -40, 1.5): weak}, targets)
+    first = exact.compensate_exact({("fs", -40, 1.5): weak, ("sf", 125, 1.2): strong}, targets)
+    second = exact.compensate_exact({("sf", 125, 1.2): strong, ("fs", -40, 1.5): weak}, targets)
     assert first["K_E_at"] == second["K_E_at"]
     assert first["K_E_at"][:3] == ("fs", -40, 1.5)
 

@@ -51,7 +51,7 @@ def test_mim_side_by_hand():
 def test_garbled_table_fails(root, devices, tmp_path, old, new, message):
     # Take the values from the committed table
     values = {"W": f"{devices['pass']['w_um']:.1f}", "C": f"{devices['cmim']['c_pf']:.2f}",
-              "F": str(devices["devices"]["MR3"]["fingers"])}
+              "F": str(devices["devices"]["M32"]["fingers"])}
     old, new = old.format(**values), new.format(**values)
     assert old in good_text(root), f"the committed table has no {old!r}"
     path = write_table(tmp_path, good_text(root).replace(old, new, 1))

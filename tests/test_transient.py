@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from emmer import simulate
-from benchkit import checked, kit_lines, read_columns, with_lines
+from benchkit import NO_LOAD_OP, checked, kit_lines, read_columns, with_lines
 
 STEP_A = 9e-3
 CLOAD_F = 1e-9
@@ -41,27 +41,6 @@ wrdata second.txt v(out)
 .end
 """
 SECOND_EDGES = (5e-6, 65e-6, 130e-6)
-
-STARTUP_OP = """Operating point of the regulator with no external load
-
-vin vin 0 {vdd}
-vref vref 0 1.0
-ibias 0 ibias 1u
-xdut vin 0 vref out out ibias ldo
-
-.control
-set num_threads=1
-op
-let vout_op = v(out)
-print vout_op
-.endc
-.end
-"""
-
-
-
-
-
 
 def changed(deck, old, new):
     """The deck with one exact piece of text replaced, which must occur once."""
@@ -178,7 +157,7 @@ def runs(root, tmp_path_factory):
                                 "let vin_start = v(vin)[0]\nlet time_start = time[0]\n"
                                 "print vout_start vin_start time_start\n")
     decks = {"loadstep": loadstep, "swapped": swapped, "second": SECOND, "loop": loop_point,
-             "startup": startup_from_zero, "startup_op": STARTUP_OP}
+             "startup": startup_from_zero, "startup_op": NO_LOAD_OP}
 
     # Start the runs, four at a time
     with ThreadPoolExecutor(max_workers=4) as pool:

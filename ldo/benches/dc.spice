@@ -15,6 +15,10 @@ let iq_ua = (-i(vin) + 1e-6) * 1e6
 print iq_ua
 set vout_noload = $&v(out)
 
+* Headroom of the gate below VIN at no load
+let gate_gap_mv = (v(vin) - v(xdut.gate)) * 1e3
+print gate_gap_mv
+
 * Load regulation from no load to 10 mA at VIN = vdd
 alter iload dc=10m
 op
@@ -31,5 +35,10 @@ meas dc vin_drop find v(vin) when v(out)=0.99*vout_top fall=1
 meas dc vout_drop find v(out) when v(out)=0.99*vout_top fall=1
 let dropout_mv = (vin_drop - vout_drop) * 1e3
 print dropout_mv
+
+* Gate voltage at the same crossing, as low as the pull-down takes it
+meas dc gate_drop find v(xdut.gate) when v(out)=0.99*vout_top fall=1
+let gate_low_mv = gate_drop * 1e3
+print gate_low_mv
 .endc
 .end

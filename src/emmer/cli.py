@@ -51,9 +51,9 @@ def _check_model(args):
 
 
 def _size(args):
-    from emmer import sizing
+    from emmer import report
 
-    text, passed = sizing.run(args.targets, args.tables, None if args.dry else args.out, args.cache, args.workers)
+    text, passed = report.run(args.targets, args.tables, None if args.dry else args.out, args.cache, args.workers)
     print(text)
     if not passed:
         raise RuntimeError("a sizing constraint failed, see the FAIL lines above")

@@ -419,7 +419,7 @@ class Tables:
         upper_drain = np.minimum(drain + 1, self.vds_axis.size - 1)
         return body, upper_body, body_fraction, drain, upper_drain, drain_fraction
 
-    def _lookup(self, quantity, device, corner, temp, L, density, vds, width, vsb):
+    def _values(self, quantity, device, corner, temp, L, density, vds, width, vsb):
         where = self._block(device, corner, temp, L, width)
         density, vds, vsb = np.broadcast_arrays(self._density(density), self._vds(vds), self._vsb(vsb))
         block = self._tables[device][where][..., self.quantities.index(quantity)]
@@ -431,7 +431,14 @@ class Tables:
             high = _blend(block[rows, upper_drain, point], block[rows, upper_drain, point + 1], point_fraction)
             return _blend(low, high, drain_fraction)
 
-        values = _blend(plane(body), plane(upper_body), body_fraction)
+        return density, vds, vsb, _blend(plane(body), plane(upper_body), body_fraction)
+
+    def curve(self, quantity, device, corner, temp, L, vds, *, width=DEFAULT_WIDTH, vsb=0.0):
+        """A quantity over the whole density axis at one VDS and VSB, NaN where the VGS sweep does not reach."""
+        return self._values(quantity, device, corner, temp, L, self.density_axis, vds, width, vsb)[3]
+
+    def _lookup(self, quantity, device, corner, temp, L, density, vds, width, vsb):
+        density, vds, vsb, values = self._values(quantity, device, corner, temp, L, density, vds, width, vsb)
         missing = np.isnan(values)
         if missing.any():
             index = np.flatnonzero(missing.ravel())[0]

@@ -30,9 +30,8 @@ GROUPS = (
 CASCODES = {"M9": "M17", "M10": "M18", "M14": "M13", "M20": "M19", "M15": "M16", "M21": "M22",
             "M27": "M26", "M30": "M29", "M35": "M28", "M36": "M31"}
 
-# Left out: M5 and M6 move only the drains of the followers, the loop takes up Mp at GATE, and MR1 to MR3 carry
-# almost nothing at 27 C
-LEFT_OUT = ("M5", "M6", "Mp", "MR1", "MR2", "MR3")
+# Left out: M5 and M6 move only the drains of the followers, and the loop takes up Mp at GATE
+LEFT_OUT = ("M5", "M6", "Mp")
 
 COUNTED = tuple(name for _, names in GROUPS for name in names)
 PROBED = (*COUNTED, "M5", "M6")

@@ -25,6 +25,11 @@ TOLERANCE = 1e-9
 # that span, and further up the regulator has poles that the three-pole form lacks.
 BAND_ABOVE_UNITY = 10.0**0.5
 
+# Where the third pole lies far beyond that band, the band cannot place it, and the fit may put it
+# in the right half plane. The fit is then taken again up to this wider band, and the point fails if
+# the pole stays there.
+WIDE_BAND_ABOVE_UNITY = 10.0**1.5
+
 # T(0) must come from data, so the band must reach a decade below the dominant pole
 BELOW_DOMINANT = 10.0
 
@@ -111,13 +116,17 @@ def unity_gain(frequency, transfer):
     return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
 
 
-def choose_band(frequency, transfer, returned):
+class OutOfBand(FitError):
+    """A fit whose right-half-plane poles all lie above its band."""
+
+
+def choose_band(frequency, transfer, returned, above=BAND_ABOVE_UNITY):
     """Samples to fit and the unity-gain frequency."""
     if transfer[0].real <= 0.0 or abs(transfer[0]) < LEAST_GAIN:
         raise FitError(f"T is {transfer[0]:.4g} at {frequency[0]:.3g} Hz instead of a large positive gain. "
                        "The loop is not open, or the sign is wrong")
     unity = unity_gain(frequency, transfer)
-    top = unity * BAND_ABOVE_UNITY
+    top = unity * above
     if top > frequency[-1]:
         raise FitError(f"the band ends at {top:.3g} Hz, above the last sample at {frequency[-1]:.3g} Hz")
 
@@ -165,9 +174,9 @@ def sanathanan_koerner(s, transfer, iterations=ITERATIONS, tolerance=TOLERANCE):
     raise FitError(f"the fit did not converge in {iterations} passes")
 
 
-def fit(frequency, transfer, returned, point, iterations=ITERATIONS):
+def fit(frequency, transfer, returned, point, iterations=ITERATIONS, above=BAND_ABOVE_UNITY):
     """Two zeros and three poles over the band, with its checks."""
-    chosen, unity = choose_band(frequency, transfer, returned)
+    chosen, unity = choose_band(frequency, transfer, returned, above)
     frequency, transfer = frequency[chosen], transfer[chosen]
 
     # Scale s to the unity-gain frequency to keep the matrix well conditioned
@@ -194,7 +203,8 @@ def fit(frequency, transfer, returned, point, iterations=ITERATIONS):
     unstable = [pole for pole in result.poles if pole.real >= 0.0]
     if unstable:
         listed = ", ".join(f"{pole / (2.0 * np.pi):.3g}" for pole in unstable)
-        raise FitError(f"the fit has poles in the right half plane at {listed} Hz")
+        beyond = all(abs(pole) / (2.0 * np.pi) > frequency[-1] for pole in unstable)
+        raise (OutOfBand if beyond else FitError)(f"the fit has poles in the right half plane at {listed} Hz")
     dominant = min(abs(pole) for pole in result.poles) / (2.0 * np.pi)
     if frequency[0] * BELOW_DOMINANT > dominant:
         raise FitError(f"the band starts at {frequency[0]:.3g} Hz, less than a decade below the dominant pole "
@@ -205,7 +215,11 @@ def fit(frequency, transfer, returned, point, iterations=ITERATIONS):
 def fit_point(folder, point, iterations=ITERATIONS):
     """The fit of one point of the bench, with the point named in any failure."""
     try:
-        return fit(*read(Path(folder) / file_name(point)), point, iterations)
+        data = read(Path(folder) / file_name(point))
+        try:
+            return fit(*data, point, iterations)
+        except OutOfBand:
+            return fit(*data, point, iterations, WIDE_BAND_ABOVE_UNITY)
     except FitError as error:
         raise FitError(f"{point}: {error}") from None
 

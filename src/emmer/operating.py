@@ -58,6 +58,7 @@ def run(netlist="ldo/ldo.spice", device_table="ldo/devices.toml", targets_path="
     # Predictions of the sizing for the devices of the input stack
     tables = devices.load(tables_path)
     sized = sizing.from_table(parts)
+    candidate = sizing.candidate_of(parts)
     points = {}
     for corner in sizing.CORNERS:
         for temp in sizing.TEMPERATURES:
@@ -66,7 +67,7 @@ def run(netlist="ldo/ldo.spice", device_table="ldo/devices.toml", targets_path="
             found = simulate.values(outputs[key], wanted, source=f"op {key}")
             measured = {name: {quantity: found[f"{probe(name, model)}[{quantity}]"] for quantity in QUANTITIES}
                         for name, model in names}
-            predicted = sizing.Point(tables, targets, sized, corner, temp, vin).device_margins()
+            predicted = sizing.point(tables, targets, candidate, sized, corner, temp, vin).device_margins()
             points[(corner, temp)] = (measured, predicted)
     return points
 

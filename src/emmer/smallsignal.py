@@ -15,7 +15,7 @@ QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgd", "cgso", "cgdo", "cgbo", "cdd", 
 DEVICES = {
     "Mp": "pfet", "M1": "nfet", "M2": "nfet", "M13": "pfet", "M16": "nfet", "M17": "pfet", "M18": "pfet",
     "M19": "pfet", "M20": "pfet", "M21": "nfet", "M22": "nfet", "M26": "pfet", "M27": "pfet", "M29": "pfet",
-    "M32": "nfet", "M35": "nfet", "MR3": "nfet",
+    "M32": "nfet", "M35": "nfet",
 }
 
 
@@ -89,7 +89,7 @@ def parameters(point):
     c_o1 = c_gs + abs(d["M20"]["cdd"]) + abs(d["M21"]["cdd"])
 
     # Output node, current amplifier and its input node
-    r_o2 = 1.0 / (d["Mp"]["gds"] + d["M32"]["gds"] + d["MR3"]["gds"])
+    r_o2 = 1.0 / (d["Mp"]["gds"] + d["M32"]["gds"])
     b = gm["M29"] / gm["M26"] * gm["M22"] / gm["M16"]
     c_x = sum(_gate(d[name])[0] + _gate(d[name])[1] for name in ("M26", "M29")) \
         + abs(d["M27"]["cdd"]) + abs(d["M35"]["cdd"])

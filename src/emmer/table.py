@@ -9,7 +9,7 @@ MIM_FF_PER_UM2 = 2.0
 MIM_DW_UM = 0.15
 
 REQUIRED = {
-    "bias": {"i_bias_ua": float, "i_b_ua": float, "i_ca_ua": float, "b1": float, "b2": float},
+    "bias": {"i_bias_ua": float, "i_b_ua": float, "i_ca_ua": float, "i_l_min_ua": float, "b1": float, "b2": float},
     "pass": {"model": str, "w_um": float, "l_um": float, "finger_w_um": float, "rows": int, "i_max_ma": float},
     "cmim": {"model": str, "c_pf": float},
 }
@@ -17,7 +17,7 @@ DEVICE = {"model": str, "w_um": float, "l_um": float, "fingers": int}
 CAP = {"model": str, "c_pf": float}
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 # Every device of the regulator's netlist template
-DEVICES = tuple(f"M{index}" for index in range(1, 37)) + ("MR1", "MR2", "MR3")
+DEVICES = tuple(f"M{index}" for index in range(1, 37))
 CAPS = ("C_CA", "C_SM")
 
 

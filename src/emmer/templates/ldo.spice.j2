@@ -54,12 +54,9 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ "VIN" if d.model.startswith("
 {{ mos("M36", "N16", "VCN", "C31") }}
 {{ mos("M31", "C31", "IBIAS", "VSS") }}
 
-* Power stage: pass device, sink on the gate of M6, and a sink that follows the leakage of Mp
+* Power stage: pass device, and the minimum load M32 on the gate of M6
 XMp VOUT GATE VIN VIN sky130_fd_pr__{{ mp.model }} W={{ mp.finger_w }} L={{ mp.l }} mult={{ mp.fingers }} m={{ mp.fingers }}
 {{ mos("M32", "VOUT", "D4", "VSS") }}
-{{ mos("MR1", "LR", "VIN", "VIN") }}
-{{ mos("MR2", "LR", "LR", "VSS") }}
-{{ mos("MR3", "VOUT", "LR", "VSS") }}
 
 * Compensation, top plate first
 XCCA CA VOUT sky130_fd_pr__{{ caps.C_CA.model }} W={{ caps.C_CA.side }} L={{ caps.C_CA.side }}

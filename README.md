@@ -15,7 +15,7 @@ generated, and the committed cell netlists.
 Today the whole regulator exists as a schematic that `emmer size` sizes from
 `ldo/targets.toml`, its compensation included, and the dc, loop, openloop and
 caps benches check at every corner, temperature and input voltage, and the
-loadstep, startup, psrr and offset benches measure the rest of the
+loadstep, startup, psrr, offset and ea_drive benches measure the rest of the
 specification. Two of its cells, the pass device `ldo_pass` and the
 compensation capacitor `ldo_cmim`, are drawn by laygo2 on the project's own
 SKY130 templates and grids and are clean in DRC, LVS and extraction. The tool
@@ -81,17 +81,20 @@ Python 3.11 interpreter.
 
 ## Flow
 
-1. `emmer size` reads `ldo/targets.toml` (limits, bias currents, B1, B2 and
-   the chosen devices), sizes the rest from the transistor tables, checks named
-   constraints (saturation of the input stack, the EA output range, the drive
-   and leakage of Mp, VOUT at no load and the current budget) at every corner,
-   temperature and input voltage, then sizes C_CA and C_SM on the exact model
-   of the paper's Fig. 2 with the regulator's own small-signal parameters from
-   30 ngspice runs (cached in `build/smallsignal`), and writes
-   `ldo/devices.toml`. A failed
-   constraint stops it with its name, margin and point, and nothing is
-   written. Rows shown out of reach are listed in the targets with their
-   reason and printed as UNMET.
+1. `emmer size` reads `ldo/targets.toml` (limits, margins, bias currents, the
+   search grid of B1, B2, I_CA and the minimum load, and the chosen devices).
+   For every candidate of the grid it sizes the rest from the transistor
+   tables, checks named constraints (saturation and range of the input stack,
+   the lowest gate at the dropout, the drive of Mp, the minimum load and the
+   no-load balance) at every corner, temperature and input voltage, and
+   scores the output error and the compensation on table estimates. It then
+   confirms C_CA and C_SM of the best candidates on the exact model of the
+   paper's Fig. 2 with the regulator's own small-signal parameters from
+   30 ngspice runs each (cached in `build/smallsignal`), and writes
+   `ldo/devices.toml` for the first that holds. A search without a feasible
+   candidate stops with the best one and its failed constraint, and nothing is
+   written. Constraints shown out of reach are listed in the targets with
+   their reason and printed as UNMET, and the last line then says UNMET.
 2. `emmer netlist` writes the regulator `ldo/ldo.spice` and the cell
    netlists from the jinja2 templates in `src/emmer/templates`. The committed
    copies in `ldo/`, and the device table, must equal the ones just built,
