@@ -48,7 +48,7 @@ names a device. Every NMOS body is on VSS and every PMOS body on VIN.
        GATE up by B2 / 2 from I_D2. The committed table has B2 = 1
    * - First current amplifier
      - M26 to M31, M35, M36
-     - Input at node CA (M26 with M27), I_CA = 0.75 uA from M28 with its
+     - Input at node CA (M26 with M27), I_CA = 0.5 uA from M28 with its
        cascode M35. The output M29 with M30 (B1 = 4) goes into the input of
        the second current amplifier, and M31 with its cascode M36 takes off
        its DC current B1 I_CA
@@ -83,8 +83,8 @@ For each candidate it computes:
 
 * the fingers of M1 to M4 from gm/ID = 24 at I_B, tt and 27 C,
 * the first current amplifier from I_CA in units of 0.25 uA (M26, M27, M28
-  and M35 take one finger a unit, so their density stays put), and the
-  mirrors from B1 and B2,
+  and M35 take the fingers of the targets for each unit, so their density
+  stays put), and the mirrors from B1 and B2,
 * M32 as whole fingers of M6 for I_L,min at tt, 27 C, taken at its own VDS,
 * the width of Mp for 1.05 times 10 mA at the dropout row's own point (VIN
   1.19 V, VOUT 0.99 V) with the 0.83 ohm of the extracted straps, with its
@@ -159,10 +159,9 @@ and the 30 UNMET lines of shunt_range left out):
 
 ::
 
-    candidate 3: B1 4, B2 1, I_CA 0.75 uA, I_L,min 20 uA, score -0.348: exact model on the ngspice operating points holds K_1, K_E and the phase margin within 50 pF (least K_1 1.327, least K_E 1.323, least phase margin 56.2 deg)
 
-    chosen of 160 candidates: B1 4, B2 1, I_CA 0.75 uA, I_L,min 20 uA, score -0.348 (no-load balance +0.240, output error -0.348, C_CA + C_SM +0.471)
-    runner-up: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score -0.129, weakest output error -0.129
+    chosen of 160 candidates: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.004 (no-load balance +0.265, output error +0.004, C_CA + C_SM +0.432)
+    runner-up: B1 4, B2 2, I_CA 0.5 uA, I_L,min 20 uA, score +0.012, weakest output error +0.012
 
     constraint                       least figure                   margin   where (corner, temp, VIN)
     follower_saturation                  154.7 mV                +104.7 mV   sf, 125 C, 1.2 V
@@ -172,39 +171,71 @@ and the 30 UNMET lines of shunt_range left out):
     minimum_load                          19.4 uA                  +0.4 uA   sf, -40 C, 1.2 V
     ea_output_low                         21.6 mV                 +26.9 mV   sf, -40 C, 1.19 V
     mp_drive                                1.106                   +0.056   sf, -40 C, 1.19 V
-    no_load_balance             38.0 uA, 1.0097 V +0.240 (quiescent current)   ff, 125 C, 1.5 V
+    no_load_balance             36.7 uA, 1.0097 V +0.265 (quiescent current)   ff, 125 C, 1.5 V
     shunt_range                             1.721                   -8.279   fs, 125 C, 1.2 V, unmet at 30 points
-    no_load_balance             51.1 uA, 1.0364 V -0.023 (quiescent current)   fs, 125 C, 1.5 V, unmet at 1 points
 
     Mp 2040/1 um, M32 10 x 1/8 um, M1 to M4 3 x 5/1 um
     Quiescent budget at fs, 125 C, 1.5 V, no load (VFB - VREF 36.4 mV, gate 35.4 mV below VIN, Mp gm 602 uA/V):
       Mp into M32                  37.8 uA
       error amplifier               6.9 uA
-      first current amplifier       3.8 uA
+      first current amplifier       2.5 uA
       bias                          2.8 uA
-      margin                       -1.1 uA of 50 uA
+      margin                        0.1 uA of 50 uA
     Closed forms (16) and (12) at tt, 27 C: Gm1 25.3 uA/V, Gm2,min 396 uA/V at 20.7 uA, C_CA 6.11 pF, C_SM 9.81 pF
-    Exact model on the table estimate: C_CA 8.74 pF, C_SM 14.98 pF, least K_1 1.206, least phase margin 55.5 deg
-    Exact model on the ngspice operating points: C_CA = 10.16 pF, C_SM = 21.19 pF, C_CA + C_SM 31.4 pF, 35.0 pF at the MIM high corner
-    least K_1 1.327 at ff, 27 C, 1.5 V, Gm2 0.617 mS, C_L 1000 pF
-    least K_E 1.323 at fs, 125 C, 1.5 V, Gm2 1.13 mS, C_L 1000 pF
-    least phase margin 56.2 deg at fs, -40 C, 1.5 V, Gm2 0.513 mS, C_L 1000 pF
+    Exact model on the table estimate: C_CA 9.42 pF, C_SM 16.05 pF, least K_1 1.198, least phase margin 55.2 deg
+    Exact model on the ngspice operating points: C_CA = 10.95 pF, C_SM = 24.34 pF, C_CA + C_SM 35.3 pF, 39.4 pF at the MIM high corner
+    least K_1 1.383 at ff, 27 C, 1.5 V, Gm2 0.6 mS, C_L 1000 pF
+    least K_E 1.309 at fs, 125 C, 1.5 V, Gm2 1.12 mS, C_L 1000 pF
+    least phase margin 56.7 deg at fs, -40 C, 1.5 V, Gm2 0.498 mS, C_L 1000 pF
+    output error on the table estimate: 3 sigma 14.9 mV at tt, 27 C
 
 Of the 160 candidates, every one with I_L,min of 22 uA fails minimum_load at
 ff, 125 C, 1.5 V (M32 of 11 fingers reaches 25.0 uA). With B2 of 2 to 4 the
 table estimate finds no C_CA and C_SM within 50 pF at I_CA of 0.25 uA, and
-with B2 = 2 at 0.75 uA ngspice confirms none (the second candidate above).
+with B2 = 2 at 0.5 uA ngspice confirms none within 50 pF (the first candidate
+above).
 The probe of the same design point by hand (B2 = 4, B1 = 4, I_CA = 0.5 uA,
 C_CA + C_SM = 44 pF, loop bench on scratch copies of the netlist) reached a
 phase margin of only 35.5 to 40.8 deg at 1.2 V, no load and 1 nF, while
 B2 = 2 at 2 and 42 pF reached 52.9 to 56.5 deg at three points. The tool's
-answer is therefore B2 = 1 and a small B1 (B = 4), with I_CA raised to
-0.75 uA. Gm1 stays near 25 uA/V, while Gm2,min rises from about 211 uA/V on
-the first schematic to about 400 uA/V with the fixed minimum load, which is
-what holds C_CA + C_SM at 35.0 pF at the MIM high corner (33.1 pF before)
-with a quarter of the old B. The prediction of the output error falls from
-29.3 mV to 15.5 mV, because B1 I_CA falls from 4 uA to 3 uA and M26 grows
-from one to three fingers.
+answer is therefore B2 = 1 and a small B1 (B = 4), with I_CA of 0.5 uA.
+Gm1 stays near 25 uA/V, while Gm2,min rises from about 211 uA/V on the first
+schematic to about 400 uA/V with the fixed minimum load, which is what holds
+C_CA + C_SM at 39.4 pF at the MIM high corner (33.1 pF before) with a quarter
+of the old B. The prediction of the output error falls from 29.3 mV to
+12.8 mV, because B1 I_CA falls from 4 uA to 2 uA and M26 grows from one to
+four fingers of 1/2 um.
+
+The unit devices of the first current amplifier are chosen in the targets.
+Three choices were run through the whole flow (``emmer size``, then
+``signoff run signoff/ldo.toml --only spec`` and ``make mc``, each on the
+netlist it wrote, not committed except the last):
+
+.. list-table::
+   :header-rows: 1
+
+   * - M26 a unit, M28 unit
+     - Chosen I_CA
+     - C_CA + C_SM at MIM high
+     - Output error: predicted, 40 samples, 300 samples (mV)
+   * - 1 x 1/2 um, 5/4 um
+     - 0.75 uA
+     - 35.0 pF
+     - 15.5, 15.25, not run
+   * - 1 x 1/2 um, 5/8 um
+     - 0.75 uA
+     - 35.0 pF
+     - 14.7, 14.99, 15.92
+   * - 2 x 1/2 um, 5/8 um (committed)
+     - 0.5 uA
+     - 39.4 pF
+     - 12.8, 13.10, 13.90
+
+The second choice passed the 40 samples of the row by 5 uV while 300 samples
+missed, so it was not kept. An M26 unit of 1/4 um (twice the area at a lower
+gm/ID) was also tried with ``emmer size --dry``: it leaves no candidate whose
+compensation holds on ngspice (K_E 1.27 at best against 1.3, with I_CA of
+1 uA).
 
 Class-AB range
 ~~~~~~~~~~~~~~
@@ -336,8 +367,8 @@ Three benches judge the compensation on the schematic:
        sum of their capacitance
 
 The worst figures of ``emmer size`` and of ``signoff run signoff/ldo.toml
---only spec`` on the committed netlist (B1 = 4, B2 = 1, I_CA = 0.75 uA,
-C_CA = 10.16 pF, C_SM = 21.19 pF):
+--only spec`` on the committed netlist (B1 = 4, B2 = 1, I_CA = 0.5 uA,
+C_CA = 10.95 pF, C_SM = 24.34 pF):
 
 .. list-table::
    :header-rows: 1
@@ -346,29 +377,31 @@ C_CA = 10.16 pF, C_SM = 21.19 pF):
      - emmer size, exact model
      - Benches, schematic
    * - K_1
-     - 1.327 (ff, 27 C, 1.5 V, Gm2 0.62 mS, 1 nF)
-     - 1.554 (ss, 125 C, no load, 1 nF), limit 1
+     - 1.383 (ff, 27 C, 1.5 V, Gm2 0.60 mS, 1 nF)
+     - 1.560 (ss, 125 C, no load, 1 nF), limit 1
    * - K_E
-     - 1.323 (fs, 125 C, 1.5 V, Gm2 1.13 mS, 1 nF)
-     - 1.264 (ff, -40 C, no load, 1 nF), no limit
+     - 1.309 (fs, 125 C, 1.5 V, Gm2 1.12 mS, 1 nF)
+     - 1.336 (ff, -40 C, no load, 1 nF), no limit
    * - Phase margin
-     - 56.2 deg (fs, -40 C, 1.5 V, no load, 1 nF)
-     - 71.0 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
+     - 56.7 deg (fs, -40 C, 1.5 V, no load, 1 nF)
+     - 73.2 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
    * - C_CA + C_SM
-     - 31.4 pF, 35.0 pF at the MIM high corner
-     - 27.8 pF (ff) to 35.0 pF (ss), limit 50 pF
+     - 35.3 pF, 39.4 pF at the MIM high corner
+     - 31.3 pF (ff) to 39.4 pF (ss), limit 50 pF
 
 The openloop fit takes a band of half a decade above unity gain. At 0.1 mA
-and 100 pF the third pole of this design lies near 3 MHz, a decade above that
-band, and the fit put it in the right half plane. Where every right-half-plane
-pole of a fit lies above its band, the fit is taken again up to a decade and a
-half above unity gain, and the point fails if the pole stays there
-(``tests/test_openloop.py``, on the bench's own data at tt, -40 C). K_1 at such
-points is large (above 9) and far from the limit. On the first schematic the
+and 100 pF the third pole of this design lies one to two decades above that
+band, and the fit put a pole in the right half plane. Where a fit leaves a
+pole there, it is taken again up to 1.5 and then 2 decades above unity gain,
+and the point fails only if every band leaves one (``tests/test_openloop.py``,
+on the bench's own data at tt and ss, -40 C). K_1 at such points is large
+(above 9, and up to 7422 at sf, -40 C, where the fit places the third pole
+far out) and far from the limit. On the first schematic the
 tool gave 1.204 against the bench's 1.154 at the bench's least K_1 point. The
-phase margin of the exact model is 10 to 15 deg below the Tian probe's at no
-load and 1 nF (56.4 against 70.0 deg at fs, -40 C, 1.5 V on the first
-schematic), which ``tests/misses`` lists, because the cause is not found. The sizing is pessimistic there. The loop bench's phase margin agrees
+phase margin of the exact model is 14 to 18 deg below the Tian probe's at no
+load and 1 nF (56.7 against 74.6 deg at fs, -40 C, 1.5 V, and 56.4 against
+70.0 deg on the first schematic), which ``tests/misses`` lists, because the
+cause is not found. The sizing is pessimistic there. The loop bench's phase margin agrees
 with a loop broken by a large inductor within 0.01 deg (``tests/test_loop.py``),
 and the openloop fit's T(0) with the data at 1 mHz within 1e-5.
 
@@ -391,33 +424,33 @@ value at 1.5 V. The figures below come from ``signoff run signoff/ldo.toml
      - Iq at 1.2 V, -40 / 27 / 125 C
      - Iq at 1.5 V, -40 / 27 / 125 C
    * - tt
-     - 131.3 / 136.3 / 143.0
-     - 31.1 / 33.1 / 35.6
-     - 36.1 / 37.3 / 39.2
+     - 130.7 / 135.9 / 142.7
+     - 29.9 / 31.6 / 33.7
+     - 34.2 / 35.2 / 36.9
    * - ss
-     - 157.2 / 157.1 / 158.9
-     - 29.3 / 31.5 / 33.7
-     - 34.2 / 35.7 / 37.3
+     - 156.4 / 156.6 / 158.5
+     - 28.3 / 30.2 / 32.0
+     - 32.6 / 33.8 / 35.2
    * - ff
-     - 113.9 / 121.5 / 132.6
-     - 32.9 / 34.8 / 39.5
-     - 38.1 / 39.1 / 43.6
+     - 113.5 / 121.2 / 132.3
+     - 31.5 / 33.0 / 37.6
+     - 36.0 / 36.8 / 41.2
    * - sf
-     - 177.9 / 171.9 / 168.8
-     - 29.2 / 31.6 / 33.9
-     - 34.3 / 35.8 / 37.3
+     - 176.9 / 171.3 / 168.3
+     - 28.1 / 30.2 / 32.2
+     - 32.6 / 33.9 / 35.2
    * - fs
-     - 107.6 / 116.4 / 133.5
-     - 33.0 / 34.8 / 51.2
-     - 38.0 / 39.1 / 58.4
+     - 107.2 / 116.1 / 132.8
+     - 31.5 / 33.1 / 50.1
+     - 35.9 / 36.9 / 56.8
 
 The dropout holds at every point, with the least margin at sf and -40 C
-(177.9 mV, against 164.5 mV for the 2280 um Mp of the first schematic). The
+(176.9 mV, against 164.5 mV for the 2280 um Mp of the first schematic). The
 quiescent current holds everywhere except at fs and 125 C, which stays open
-(Quiescent current at fs and 125 C). It is 10 to 12 uA higher than on the
+(Quiescent current at fs and 125 C). It is 8 to 11 uA higher than on the
 first schematic at the other points, because the fixed minimum load of about
 20 uA replaces the 10 uA sink and the leakage replica. The line regulation is
-3.8 to 10.7 mV/V and the load regulation at most 4.2 mV/mA (fs, 125 C,
+1.2 to 7.4 mV/V and the load regulation at most 4.3 mV/mA (fs, 125 C,
 1.2 V). The dc bench also prints gate_gap_mv, the gate's distance below VIN at
 no load, and gate_low_mv, the gate at the dropout point, which
 ``tests/test_balance.py`` compares with the sizing.
@@ -444,41 +477,41 @@ committed netlist, over every corner, temperature and input voltage:
      - Greatest
      - Limit
    * - Undershoot, 1 nF (mV)
-     - 104.7 (sf, -40 C, 1.5 V)
-     - 315.3 (fs, 125 C, 1.2 V)
+     - 107.7 (sf, -40 C, 1.5 V)
+     - 318.6 (fs, 125 C, 1.2 V)
      - at most 100
    * - Overshoot, 1 nF (mV)
-     - 161.1 (sf, -40 C, 1.5 V)
-     - 333.7 (fs, 125 C, 1.5 V)
+     - 162.1 (ff, -40 C, 1.2 V)
+     - 334.9 (fs, 125 C, 1.5 V)
      - at most 100
    * - Settling (us)
-     - 3.5
-     - 18.0
+     - 3.8
+     - 19.9
      - none
    * - VOUT at 100 us of start-up (V)
-     - 0.999 (sf, -40 C, 1.2 V)
-     - 1.048 (fs, 125 C, 1.2 V)
+     - 1.000 (sf, -40 C, 1.2 V)
+     - 1.049 (fs, 125 C, 1.2 V)
      - 0.95 to 1.05
    * - PSRR at 1 kHz (dB)
-     - 24.3 (sf, -40 C)
+     - 24.6 (sf, -40 C)
      - 36.8 (ff, -40 C)
      - at least 40 (stretch)
    * - class_ab_ratio of ea_drive
-     - 1.90 (fs, 125 C, 1.2 V)
-     - 9.73 (sf, -40 C, 1.5 V)
+     - 1.89 (fs, 125 C, 1.2 V)
+     - 9.76 (sf, -40 C, 1.5 V)
      - none (stretch)
 
-Start-up holds everywhere, with 2 mV left at fs, 125 C, 1.2 V, where the
+Start-up holds everywhere, with 1 mV left at fs, 125 C, 1.2 V, where the
 no-load balance lifts VOUT. Both load-step rows miss at every point, a little
 more than on the first schematic (102.7 to 293.1 mV and 162.1 to 327.6 mV),
 and the rejection misses its stretch target. The ea_drive bench holds the
 gate at its 1 mA and 10 mA voltages and steps V_D from -200 to 200 mV. Its
 class-AB ratio, the peak current into the gate at 100 mV over the quiescent
-one, is the range of the shunts seen at the gate (Class-AB range). The loop crosses unity at 23 to 371 kHz over
+one, is the range of the shunts seen at the gate (Class-AB range). The loop crosses unity at 21 to 297 kHz over
 the loads (loop bench), set by the small Gm1 that the compensation needs, so
 the loop cannot follow a 1 us edge. Within the edge the output is held by Mp
 alone, whose gate follows VOUT through C_SM and the current amplifier, and
-the undershoot barely changes from 1 nF to 100 pF (203.6 mV against 196.9 mV
+the undershoot barely changes from 1 nF to 100 pF (211.4 mV against 205.2 mV
 at tt, 27 C, 1.2 V). The step then sees roughly the output resistance of the pass device,
 about 1/Gm2, so 9 mA moves VOUT by some hundreds of mV. A charge balance on
 C_L over the loop's response time does not describe it, and
@@ -521,51 +554,44 @@ emmer.mismatch ldo/ldo.spice``):
      - Sigma at VOUT (mV)
      - Share of variance
    * - M26
-     - 1/2 x 3
-     - 4.45
-     - 8.7
-     - 0.86
-     - 3.18
-     - 45 %
-   * - M28
-     - 5/4 x 3
-     - 0.70
-     - 22.8
-     - 2.64
-     - 1.83
-     - 15 %
+     - 1/2 x 4
+     - 3.85
+     - 11.7
+     - 0.82
+     - 2.76
+     - 49 %
    * - M29
-     - 1/2 x 12
-     - 2.22
-     - 8.8
-     - -0.86
-     - 1.59
-     - 11 %
-   * - M31
-     - 5/4 x 12
-     - 0.35
-     - 22.8
-     - -2.58
-     - 0.90
-     - 4 %
+     - 1/2 x 16
+     - 1.93
+     - 11.8
+     - -0.82
+     - 1.38
+     - 12 %
+   * - M28
+     - 5/8 x 2
+     - 0.61
+     - 20.7
+     - 1.61
+     - 0.97
+     - 6 %
    * - M16, M22
      - 5/2 x 1
      - 1.73
-     - 22.7
-     - -0.48, 0.48
+     - 22.8
+     - -0.47, 0.47
      - 0.81 each
-     - 3 % each
+     - 4 % each
    * - M1 to M4
      - 5/1 x 3
      - 1.41
      - 25.3
      - 0.49 to 0.51
      - 0.68 to 0.71 each
-     - 2 % each
+     - 3 % each
 
 Every other device gives less than 0.8 mV. The prediction is a mean of
-1.31 mV (the systematic error of the nominal netlist) and a sigma of 4.72 mV,
-so abs(mean) + 3 sigma is 15.5 mV. The gains agree with dc runs within 5 %
+0.96 mV (the systematic error of the nominal netlist) and a sigma of 3.95 mV,
+so abs(mean) + 3 sigma is 12.8 mV. The gains agree with dc runs within 5 %
 (``tests/test_mismatch.py``).
 
 .. list-table:: Output error at tt, 1 mA, schematic
@@ -578,34 +604,39 @@ so abs(mean) + 3 sigma is 15.5 mV. The gains agree with dc runs within 5 %
      - abs(mean) + 3 sigma (mV)
    * - Prediction (``emmer size``)
      - 
-     - 1.31
-     - 4.72
-     - 15.5
+     - 0.96
+     - 3.95
+     - 12.8
    * - ``signoff run signoff/ldo.toml --only spec`` (seeds 1 to 40)
      - 40
-     - 1.94
-     - 4.44
-     - 15.2
-   * - First schematic (B1 = 16, I_CA = 0.25 uA), the same run
+     - 1.61
+     - 3.83
+     - 13.1
+   * - ``make mc`` (seed 1, ngspice seeds 10001 to 10300)
+     - 300
+     - 1.17
+     - 4.25
+     - 13.9
+   * - First schematic (B1 = 16, I_CA = 0.25 uA), ``--only spec``
      - 40
      - 2.88
      - 9.34
      - 30.9
-   * - First schematic, ``make mc`` (seed 1, ngspice seeds 10001 to 10300)
+   * - First schematic, ``make mc``
      - 300
      - 2.06
      - 9.33
      - 30.0
 
-The row misses its 15 mV by 0.25 mV. The first current amplifier still gives
-76 % of the variance, as design review R7 foresaw, but with B1 = 4 its DC
-current B1 I_CA is 3 uA instead of 4 uA, and its input M26 has three unit
-fingers instead of one, so the sigma at the output halved. The search of
-``emmer size`` scores this figure from the tables (20.2 mV for the committed
-candidate, so the table estimate is pessimistic by about a third) but does not
-hold it yet. On the first schematic three attempts at larger CA devices
-(``emmer size --dry`` on copies of the targets, not committed) did not close
-it:
+The row is met on the schematic, with 1.9 mV of margin over 40 samples and
+1.1 mV over 300. The first current amplifier still gives about 70 % of the
+variance, as design review R7 foresaw, but with B1 = 4 its DC current B1 I_CA
+is 2 uA instead of 4 uA, and M26 has four fingers instead of one, so the sigma
+at the output fell from 9.3 to 3.8 mV. The search of ``emmer size`` scores
+this figure from the tables (14.9 mV for the committed candidate, so the
+table estimate is pessimistic by about a sixth) but does not hold it yet. On
+the first schematic three attempts at larger CA devices (``emmer size --dry``
+on copies of the targets, not committed) did not close it:
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +653,10 @@ it:
      - Holds the compensation, but the prediction stays at 29.3 mV
 
 The trade is the one of R7 and R13: the area that the matching needs puts
-capacitance at node CA and slows the fast path. The rows
-``ldo:spec:output_error`` and its schematic item stay open with 15.25 mV.
+capacitance at node CA and slows the fast path. At B = 16 the compensation
+could not take it. At B = 4 a larger M26 fits, and the schematic item of the
+row is closed. ``ldo:spec:output_error`` stays open until the regulator is
+laid out and extracted.
 
 Quiescent current at fs and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -658,33 +691,33 @@ bias (IBIAS, M25, M11 and M33).
      - Total
      - VOUT (V)
    * - fs, 125 C, 1.5 V
-     - 37.8 / 43.5
+     - 37.8 / 43.2
      - 6.9 / 8.0
-     - 3.8 / 3.8
-     - 2.8 / 3.1
-     - 51.1 / 58.4
-     - 1.0364 / 1.0441
+     - 2.5 / 2.6
+     - 2.8 / 3.0
+     - 49.9 / 56.8
+     - 1.0364 / 1.0450
    * - tt, 27 C, 1.5 V
-     - 21.9 / 24.7
-     - 5.4 / 5.9
-     - 3.8 / 3.7
-     - 2.8 / 3.1
-     - 33.8 / 37.3
-     - 1.0000 / 1.0028
+     - 21.9 / 24.0
+     - 5.4 / 5.8
+     - 2.5 / 2.5
+     - 2.8 / 3.0
+     - 32.5 / 35.2
+     - 1.0000 / 1.0018
    * - tt, 27 C, 1.2 V
-     - 20.7 / 21.4
-     - 5.0 / 5.2
-     - 3.8 / 3.6
+     - 20.7 / 21.1
+     - 5.0 / 5.1
+     - 2.5 / 2.4
      - 2.8 / 2.9
-     - 32.2 / 33.1
-     - 1.0000 / 1.0014
+     - 31.0 / 31.5
+     - 1.0000 / 1.0011
 
 The prediction is about 7 uA low at fs, 125 C, 1.5 V, nearly all of it in
 the Mp branch, because the model mirrors less excess pull-down onto the gate
 than ngspice (0.90 against 1.16 uA through M16 and M22), so its VOUT and the
 current of M32 settle lower. ``tests/test_balance.py`` holds the comparison,
 and ``tests/misses`` lists the quiescent current and VOUT there. The gate's
-distance below VIN agrees within 10 mV (35.4 against 44.3 mV). The levers were tried with the dc
+distance below VIN agrees within 10 mV (35.4 against 43.9 mV). The levers were tried with the dc
 bench at fs, 125 C on netlists that ``emmer size`` wrote for the committed
 candidate with one change each (scratch runs, not committed). The headroom is
 the sizing's input_pair_headroom at sf, -40 C, 1.2 V, whose least margin must
@@ -699,61 +732,62 @@ be positive.
      - Headroom margin (mV)
      - Output error predicted (mV)
    * - Committed: loads 16 x 10/1 um, M32 10 fingers
-     - 58.4 / 51.2
-     - 44.3
+     - 56.8 / 50.1
+     - 43.9
      - +8.5
-     - 15.5
+     - 12.8
    * - Loads 8 x 10/1 um
-     - 55.0 / 48.2
-     - 40.4
+     - 53.3 / 47.1
+     - 39.9
      - -26.0
-     - 15.8
+     - 13.1
    * - Loads 8 x 10/1 um, pair at gm/ID 20 (1 um fingers) for the headroom
-     - 55.8 / 48.5
-     - 42.1
+     - 54.0 / 47.3
+     - 41.5
      - +37.0
-     - 20.6
+     - 17.7
    * - Loads 16 x 10/2 um
-     - 52.9 / 46.6
-     - 37.4
-     - -38.1
-     - 15.6
-   * - M32 9 fingers (I_L,min 18 uA, below the 19 uA of minimum_load)
-     - 56.2 / 49.0
-     - 41.0
-     - +8.5
-     - 15.5
-   * - Loads 8 x 10/1 um and M32 9 fingers
-     - 52.8 / 46.1
+     - 51.2 / 45.4
      - 36.9
-     - -26.0
-     - 15.8
-   * - Sources M7, M8, M25 and M11 at L = 4 um
-     - 57.6 / 50.4
-     - 43.5
-     - +8.5
-     - 15.3
-   * - The same at L = 4 um with loads 16 x 10/2 um
-     - 52.0 / 45.8
-     - 36.4
      - -38.1
-     - 15.4
+     - 12.9
+   * - M32 9 fingers (I_L,min 18 uA, below the 19 uA of minimum_load)
+     - 54.6 / 47.8
+     - 40.6
+     - +8.5
+     - 12.8
+   * - Loads 8 x 10/1 um and M32 9 fingers
+     - 51.2 / 44.9
+     - 36.5
+     - -26.0
+     - 13.1
+   * - Sources M7, M8, M25 and M11 at L = 4 um
+     - 56.0 / 49.3
+     - 43.1
+     - +8.5
+     - 12.6
+   * - The same at L = 4 um with loads 16 x 10/2 um
+     - 50.3 / 44.7
+     - 35.9
+     - -38.1
+     - 12.6
    * - Sources at L = 8 um, loads 8 x 10/2 um
-     - 51.0 / 44.4
-     - 35.5
+     - 49.3 / 43.3
+     - 35.0
      - -72.0
-     - 15.7
+     - 12.8
 
 The loads are the lever that matters: fewer or longer fingers raise their VSG
 at fs, 125 C and cut the excess of M13, but they raise it at sf, -40 C as well,
 where M1 then loses its saturation at 1.2 V. A stronger-inversion pair gives
 the headroom back and costs output error (design review R8), and still leaves
-55.8 uA. None of the attempts reaches 50 uA at 1.5 V. At 1.2 V the committed
-design gives 51.2 uA and the attempts 44.4 to 50.4 uA. The earlier design with the
-leakage replica reached 77.5 uA at the same point. The row
-``ldo:spec:iq/schematic`` stays open with the best figure of the committed
-design, 58.4 uA, and the balance at fs, 125 C is listed out of reach in the
-targets.
+54.0 uA. Only the last attempt reaches 50 uA at 1.5 V (49.3 uA), with M1
+72 mV short of its headroom margin at sf, -40 C, which the sizing refuses. At
+1.2 V the committed design gives 50.1 uA and the attempts 43.3 to 49.3 uA.
+The earlier design with the leakage replica reached 77.5 uA at the same
+point. The row ``ldo:spec:iq/schematic`` stays open with the best figure of
+the committed design, 56.8 uA, and the balance at fs, 125 C is listed out of
+reach in the targets.
 
 Operating points
 ~~~~~~~~~~~~~~~~
@@ -767,7 +801,7 @@ the CA input M26 with M29 are in triode at fs and 125 C, where the VSG of a
 wide lvt PMOS at 1 uA falls to a few tens of mV. The low-voltage cascodes
 cannot hold there. The mirrors still work, with the errors that the sizing
 models. The prediction for M8 assumes the balance I_D2 = I_B, while at fs and
-125 C the output sits above VREF and I_D2 is larger, so M8 has 54 mV less
+125 C the output sits above VREF and I_D2 is larger, so M8 has 52 mV less
 than predicted (``tests/misses``).
 
 .. begin emmer op
@@ -782,53 +816,53 @@ than predicted (``tests/misses``).
      - emmer size (mV)
      - Note
    * - M1
-     - 76
+     - 77
      - sf, -40 C
      - weak inversion
      - 69
      - 
    * - M2
-     - 78
+     - 77
      - sf, -40 C
      - weak inversion
      - 69
      - 
    * - M3
-     - 160
+     - 159
      - sf, 125 C
      - weak inversion
      - 155
      - 
    * - M4
-     - 171
+     - 167
      - sf, 125 C
      - weak inversion
      - 155
      - 
    * - M5
-     - 104
+     - 111
      - fs, 125 C
      - saturation
      - 116
      - 
    * - M6
-     - 73
+     - 74
      - fs, 125 C
      - saturation
      - 116
      - 
    * - M7
-     - 165
+     - 172
      - fs, 125 C
      - saturation
      - 186
      - 
    * - M8
-     - 132
+     - 134
      - fs, 125 C
      - saturation
      - 186
-     - differs by 53 mV
+     - differs by 52 mV
    * - M9
      - -146
      - fs, 125 C
@@ -836,13 +870,13 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M10
-     - -141
+     - -140
      - fs, 125 C
      - triode
      - 
      - 
    * - M11
-     - 394
+     - 395
      - fs, -40 C
      - saturation
      - 
@@ -854,49 +888,49 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M13
-     - 133
+     - 132
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M14
-     - 464
+     - 465
      - fs, -40 C
      - weak inversion
      - 
      - 
    * - M15
-     - 76
+     - 75
      - sf, 125 C
      - weak inversion
      - 
      - 
    * - M16
-     - 85
+     - 83
      - fs, 125 C
      - saturation
      - 
      - 
    * - M17
-     - -38
+     - -39
      - fs, 125 C
      - weak, triode
      - 
      - 
    * - M18
-     - -34
+     - -33
      - fs, 125 C
      - weak, triode
      - 
      - 
    * - M19
-     - 116
+     - 114
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M20
-     - 55
+     - 56
      - fs, 125 C
      - weak inversion
      - 
@@ -908,67 +942,67 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M22
-     - 89
+     - 88
      - fs, 125 C
      - saturation
      - 
      - 
    * - M23
-     - 259
+     - 279
      - sf, 125 C
-     - weak inversion
+     - saturation
      - 
      - 
    * - M24
-     - 370
+     - 361
      - sf, -40 C
-     - weak inversion
+     - saturation
      - 
      - 
    * - M25
-     - 82
+     - 81
      - fs, 125 C
      - saturation
      - 
      - 
    * - M26
-     - -76
+     - -35
      - fs, 125 C
      - triode
      - 
      - 
    * - M27
-     - 59
+     - -15
      - fs, 125 C
-     - weak inversion
+     - triode
      - 
      - 
    * - M28
-     - 136
+     - 127
      - ff, -40 C
-     - weak inversion
+     - saturation
      - 
      - 
    * - M29
-     - -66
+     - -12
      - fs, 125 C
      - triode
      - 
      - 
    * - M30
-     - 501
+     - 503
      - fs, 125 C
      - weak inversion
      - 
      - 
    * - M31
-     - 134
+     - 124
      - ff, -40 C
-     - weak inversion
+     - saturation
      - 
      - 
    * - M32
-     - 546
+     - 548
      - fs, 125 C
      - saturation
      - 
@@ -980,13 +1014,13 @@ than predicted (``tests/misses``).
      - 
      - 
    * - M34
-     - 349
+     - 340
      - sf, -40 C
-     - weak inversion
+     - saturation
      - 
      - 
    * - M35
-     - 157
+     - 209
      - sf, -40 C
      - weak inversion
      - 

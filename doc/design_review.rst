@@ -70,7 +70,7 @@ Findings
        (``test_footnote_relation_disagrees_on_the_regulator``) shows, at
        tt, 27 C, 10 mA and 1 nF, K_E of 4.95 from the poles against 573 from
        the phase margin of 99 deg. The signoff row k1 is met on the schematic
-       at every point (least 1.554 on the present design, 1.154 on the first
+       at every point (least 1.560 on the present design, 1.154 on the first
        schematic).
    * - R3
      - The exact K_1 minimum is 0.46 at 100 pF, and the small C_gd of Mp
@@ -91,13 +91,13 @@ Findings
        ``tests/test_checkmodel.py`` (``test_k1_minimum_collapses_at_100pF``
        and ``test_sweep_ends``). On the regulator: ``emmer size`` sizes C_CA
        and C_SM on the exact model with C_X and the regulator's own
-       parameters at every point to K_1 of 1.15 and K_E of 1.3 (least 1.327
-       and 1.323 on the present design). On the first schematic (B = 16)
+       parameters at every point to K_1 of 1.15 and K_E of 1.3 (least 1.383
+       and 1.309 on the present design). On the first schematic (B = 16)
        ``tests/test_stability.py`` (``test_k1_collapse_at_100pF_and_the_sizing``)
        showed the closed forms leaving the exact K_1 at 100 pF at 1.010
        against 1.156 by equation (10). On the present design (B1 = 4, B2 = 1)
        the exact K_1 at 100 pF lies above equation (10), so that case is now
-       a listed miss. C_CA + C_SM is 35.0 pF at the MIM high corner. The
+       a listed miss. C_CA + C_SM is 39.4 pF at the MIM high corner. The
        signoff rows k1, phase_margin and ccomp are met on the schematic; on
        the extracted netlist they wait for the layout.
    * - R4
@@ -149,10 +149,12 @@ Findings
      - ``emmer size`` prints the predicted output error with every
        contributor (``src/emmer/mismatch.py``), and
        ``tests/test_offset.py`` holds it within a factor of 1.5 of the
-       40-sample Monte Carlo (29.3 mV against 30.9 mV). The finding stands:
-       the first current amplifier gives 94 % of the variance and the
-       output_error row misses at 30.9 mV, with three attempts in
-       doc/design.rst. The prediction is printed, not yet held as a
+       40-sample Monte Carlo (12.8 mV against 13.1 mV on the present design,
+       29.3 mV against 30.9 mV on the first schematic). On the first
+       schematic the first current amplifier gave 94 % of the variance and
+       the row missed at 30.9 mV. With B1 I_CA of 2 uA and four fingers of
+       M26 it gives about 70 %, and output_error/schematic is met at 13.1 mV.
+       The prediction is printed and scored by the search, not yet held as a
        constraint. Not written yet: the fault pair_half_width.
    * - R8
      - A 1/4 um input pair has a gm/ID of about 8 /V against about 25 /V for
@@ -231,9 +233,11 @@ Findings
      - The search scores each candidate's output error at its own I_CA, B1,
        B2 and device sizes from the tables, and the chosen one is predicted
        again on its ngspice operating point.
-     - Not covered yet. The trade against the speed of the fast path needs
-       the excursion model, and the output-error prediction is printed, not
-       held (pending row emmer:tool:sizing).
+     - Partly. The output_error/schematic row is met (13.1 mV over 40
+       samples, 13.9 mV over 300 in ``make mc``, against 12.8 mV predicted).
+       The trade against the speed of the fast path needs the excursion
+       model, and the output-error prediction is printed and scored, not held
+       (pending row emmer:tool:sizing).
 
 Leakage of Mp against the M32 sink
 ----------------------------------

@@ -68,10 +68,10 @@ def test_sigma_by_hand(root):
     table = mismatch.read_netlist(root / "ldo" / "ldo.spice")
     coefficients = {model: mismatch.matching(model) for model in mismatch.MODELS}
 
-    # M1 is 3 fingers of 5/1 um, M26 3 of 1/2 um, M29 12 of 1/2 um
+    # M1 is 3 fingers of 5/1 um, M26 4 of 1/2 um, M29 16 of 1/2 um
     assert mismatch.sigma_vt(table["M1"], coefficients) == pytest.approx(5.456e-3 / math.sqrt(15))
-    assert mismatch.sigma_vt(table["M26"], coefficients) == pytest.approx(10.89e-3 / math.sqrt(6))
-    assert mismatch.sigma_vt(table["M29"], coefficients) == pytest.approx(10.89e-3 / math.sqrt(24))
+    assert mismatch.sigma_vt(table["M26"], coefficients) == pytest.approx(10.89e-3 / math.sqrt(8))
+    assert mismatch.sigma_vt(table["M29"], coefficients) == pytest.approx(10.89e-3 / math.sqrt(32))
 
 
 @pytest.mark.parametrize("model, w, l, mult, current", [
@@ -141,7 +141,7 @@ def edited(root, tmp_path, old, new):
 
 def test_netlist_read(root):
     table = mismatch.read_netlist(root / "ldo" / "ldo.spice")
-    assert table["M29"] == mismatch.Device("M29", "pfet_01v8_lvt", "CA", 1.0, 2.0, 12)
+    assert table["M29"] == mismatch.Device("M29", "pfet_01v8_lvt", "CA", 1.0, 2.0, 16)
     assert table["M27"].gate == "VCP" and table["M36"].gate == "VCN"
 
 

@@ -371,23 +371,24 @@ def test_bench_gain_at_low_frequency(bench):
     assert abs(transfer[0].imag) < 1e-2 * transfer[0].real
 
 
-def test_third_pole_beyond_the_band_takes_the_wide_band(root, tmp_path):
-    # A bench run whose third pole lies a decade above the half-decade band (tests/cases/openloop_0.1mA_100pF.txt)
-    case = root / "tests" / "cases" / "openloop_0.1mA_100pF.data"
-    data = openloop.read(case)
-    with pytest.raises(openloop.OutOfBand) as caught:
+@pytest.mark.parametrize("case, least", [("openloop_0.1mA_100pF.data", 10.0**1.5),
+                                         ("openloop_ss_m40_0.1mA_100pF.data", 10.0**2)])
+def test_third_pole_beyond_the_band_takes_a_wider_band(root, tmp_path, case, least):
+    # Bench runs whose third pole lies far above the half-decade band (tests/cases/openloop_0.1mA_100pF.txt)
+    data = openloop.read(root / "tests" / "cases" / case)
+    with pytest.raises(openloop.RightHalfPlane) as caught:
         openloop.fit(*data, "0.1mA_100pF")
     print(f"half-decade band: {caught.value}")
 
-    (tmp_path / case.name).write_text(case.read_text())
+    (tmp_path / openloop.file_name("0.1mA_100pF")).write_text((root / "tests" / "cases" / case).read_text())
     result = openloop.fit_point(tmp_path, "0.1mA_100pF")
-    print(f"wide band to {result.band[1]:.3g} Hz: poles {result.poles / (2 * np.pi)} Hz, k1 {result.k1:.3g}")
-    assert result.band[1] > 10 * result.unity
+    print(f"band to {result.band[1]:.3g} Hz: poles {result.poles / (2 * np.pi)} Hz, k1 {result.k1:.3g}")
+    assert result.band[1] >= least / 1.2 * result.unity
     assert all(pole.real < 0 for pole in result.poles)
 
 
-def test_right_half_plane_pair_fails_in_both_bands(tmp_path):
-    # The mirrored pair of test_right_half_plane stays in the right half plane over the wide band too
+def test_right_half_plane_pair_fails_in_every_band(tmp_path):
+    # The mirrored pair of test_right_half_plane stays in the right half plane over the wider bands too
     pair = (2e5 + 5e5j, 2e5 - 5e5j)
     transfer = from_roots(1000.0, (-100.0, *pair))
     with pytest.raises(openloop.FitError, match="right half plane"):

@@ -38,7 +38,7 @@ def tool(extracted, capacitors, key, load, c_load):
 
 
 @pytest.mark.xfail(strict=True, reason="listed in tests/misses: at sf, -40 C, no load and 100 pF the exact model "
-                                       "gives K_1 2.10 where the openloop fit gives 1.56")
+                                       "gives K_1 2.53 where the openloop fit gives 1.83")
 def test_k1_against_openloop_bench(root, tmp_path, extracted, capacitors):
     # The first schematic's least K_1 of the bench lay at sf, -40 C, no load and 100 pF
     _, folder = run_bench(root, "openloop", "sf", -40, 1.2, tmp_path)
@@ -57,7 +57,7 @@ def test_k1_against_openloop_bench_at_its_least(root, tmp_path, extracted, capac
     assert k1 == pytest.approx(fitted.k1, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses: the exact model gives 10 to 14 deg less phase "
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses: the exact model gives 14 to 18 deg less phase "
                                        "margin than the Tian probe at no load and 1 nF")
 def test_phase_margin_against_loop_bench(root, tmp_path, extracted, capacitors):
     # The tool's least phase margin lies at fs, -40 C, 1.5 V, no load and 1 nF
@@ -107,7 +107,13 @@ def test_compensation_picks_the_worst_point_in_either_order(extracted):
 def test_infeasible_compensation_fails(root, tmp_path, capsys):
     from emmer import cli
 
+    # Narrow the search to the committed candidate, whose operating points the build's cache holds
+    parts = table.load(root / "ldo" / "devices.toml")["bias"]
     text = (root / "ldo" / "targets.toml").read_text().replace('ccomp = "50 pF"', 'ccomp = "5 pF"')
+    grid = (f"b1 = [{parts['b1']:g}]\nb2 = [{parts['b2']:g}]\ni_ca = [\"{parts['i_ca_ua']:g} uA\"]\n"
+            f"i_l_min = [\"{parts['i_l_min_ua']:g} uA\"]")
+    text = re.sub(r"^b1 = .*\nb2 = .*\ni_ca = .*\ni_l_min = .*$", grid, text, count=1, flags=re.MULTILINE)
+    assert grid in text
     path = tmp_path / "targets.toml"
     path.write_text(text)
     out_file = tmp_path / "devices.toml"

@@ -39,9 +39,6 @@ MISSES = {
                                 "M21 in triode",
     (("sf", -40, 1.2), "R_o1"): "R_o1 is 35 to 36 % low up to 1 mA for the same reason as at ss, -40 C, and 12 times "
                                 "high at 10 mA, where ngspice has M21 in triode",
-    (("sf", -40, 1.2), "C_X"): "C_X is 29 % high at every load: the gates of M26 and M29 (3 and 12 fingers of "
-                               "1/2 um) and the drains of M27 and M35 come out larger from the tables than from "
-                               "ngspice's operating point at slow PMOS and -40 C",
     (("ff", 125, 1.5), "R_o1"): "the gate of Mp is so close to VIN at no load and 0.1 mA that ngspice has M20 in "
                                 "triode, and R_o1 is 37 and 6 times high there, and 1.3 and 1.9 times at 1 and 10 mA",
     (("ff", 125, 1.5), "Gm1"): "I_D1 + I_D2 is larger in ngspice than the 2 I_B of the design currents, and Gm1 is "
@@ -242,8 +239,10 @@ def test_shared_memo_in_either_order(tables, candidate):
     sized, bias = candidate
     sinks = {(corner, temp, vin): 22e-6 for corner in tablesignal.CORNERS for temp in tablesignal.TEMPERATURES
              for vin in tablesignal.VIN}
-    smaller = {**sized, "M29": replace(sized["M29"], fingers=4), "M30": replace(sized["M30"], fingers=4)}
-    cases = [(sized, bias["b1"]), (smaller, 4)]
+    # A candidate with a quarter of the committed B1, its output devices cut to match
+    quarter = {name: replace(sized[name], fingers=sized[name].fingers // 4) for name in ("M29", "M30")}
+    smaller = {**sized, **quarter}
+    cases = [(sized, bias["b1"]), (smaller, bias["b1"] / 4)]
     alone = [tablesignal.estimate(tables, chosen, **{**bias, "b1": b1}, i_l_min=sinks) for chosen, b1 in cases]
     assert alone[0][TYPICAL][0]["B"] > 3 * alone[1][TYPICAL][0]["B"]
 

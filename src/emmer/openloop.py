@@ -25,10 +25,10 @@ TOLERANCE = 1e-9
 # that span, and further up the regulator has poles that the three-pole form lacks.
 BAND_ABOVE_UNITY = 10.0**0.5
 
-# Where the third pole lies far beyond that band, the band cannot place it, and the fit may put it
-# in the right half plane. The fit is then taken again up to this wider band, and the point fails if
-# the pole stays there.
-WIDE_BAND_ABOVE_UNITY = 10.0**1.5
+# At light loads with 100 pF the third pole lies one to two decades above that band, which cannot
+# place it, and the fit may put a pole in the right half plane. The fit is then taken again over
+# these wider bands in turn, and the point fails if every band leaves a pole there.
+WIDER_BANDS_ABOVE_UNITY = (10.0**1.5, 10.0**2)
 
 # T(0) must come from data, so the band must reach a decade below the dominant pole
 BELOW_DOMINANT = 10.0
@@ -116,8 +116,8 @@ def unity_gain(frequency, transfer):
     return float(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
 
 
-class OutOfBand(FitError):
-    """A fit whose right-half-plane poles all lie above its band."""
+class RightHalfPlane(FitError):
+    """A fit with a pole in the right half plane."""
 
 
 def choose_band(frequency, transfer, returned, above=BAND_ABOVE_UNITY):
@@ -203,8 +203,7 @@ def fit(frequency, transfer, returned, point, iterations=ITERATIONS, above=BAND_
     unstable = [pole for pole in result.poles if pole.real >= 0.0]
     if unstable:
         listed = ", ".join(f"{pole / (2.0 * np.pi):.3g}" for pole in unstable)
-        beyond = all(abs(pole) / (2.0 * np.pi) > frequency[-1] for pole in unstable)
-        raise (OutOfBand if beyond else FitError)(f"the fit has poles in the right half plane at {listed} Hz")
+        raise RightHalfPlane(f"the fit has poles in the right half plane at {listed} Hz")
     dominant = min(abs(pole) for pole in result.poles) / (2.0 * np.pi)
     if frequency[0] * BELOW_DOMINANT > dominant:
         raise FitError(f"the band starts at {frequency[0]:.3g} Hz, less than a decade below the dominant pole "
@@ -218,8 +217,14 @@ def fit_point(folder, point, iterations=ITERATIONS):
         data = read(Path(folder) / file_name(point))
         try:
             return fit(*data, point, iterations)
-        except OutOfBand:
-            return fit(*data, point, iterations, WIDE_BAND_ABOVE_UNITY)
+        except RightHalfPlane as error:
+            first = error
+        for above in WIDER_BANDS_ABOVE_UNITY:
+            try:
+                return fit(*data, point, iterations, above)
+            except FitError:
+                continue
+        raise first
     except FitError as error:
         raise FitError(f"{point}: {error}") from None
 
