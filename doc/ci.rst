@@ -14,71 +14,63 @@ table of them.
 Stage times
 -----------
 
-Both runs below were made on this machine (8 cores, 24 GiB) from a fresh clone
-of main beside ``../shared``, with ``CI=true bash .ci/run``, at the commit
-"Benches: load step, start-up, PSRR and offset with make mc; output error
-predicted from the kit's matching in emmer size". The second was held to two
-cores with ``taskset -c 0,1``. The Debian packages were already installed, so
-the apt stage only checked them. The pip downloads are part of the venv stage,
+The run below was made on this machine (8 cores, 24 GiB) from a fresh clone
+of main beside ``../shared``, with ``CI=true taskset -c 0,1 bash .ci/run``, at
+the commit "First current amplifier: two unit fingers of M26 and a 5/8 um M28,
+I_CA 0.5 uA from the search; output_error met on the schematic; openloop fit
+over wider bands". The Debian packages were already installed, so the apt
+stage only checked them. The pip downloads are part of the venv stage,
 because the empty ``HOME`` leaves pip without a cache.
 
-The test stage first builds the transistor tables (``make tables``, 30 ngspice
-runs of 576 transistors, about 60 s on 8 cores and 200 s on 2), then runs
-pytest (592 tests and 4 expected failures, 318 s on 8 cores and 302 s on 2,
-because pytest runs one test at a time). pytest holds ``emmer check-model`` on
-five cases, ``emmer size`` about 40 times (the first call runs the 30
-operating points of the small-signal extraction, the others reuse them),
-``emmer op`` once, one run of each bench, the single-device mismatch checks
-and a 40-sample run of the offset bench. The signoff stage runs the dc, loop,
-loadstep and startup benches 30 times each (five corners, three
-temperatures, two input voltages), the openloop and psrr benches 15 times,
-the caps command 5 times and the offset bench over 40 mismatch samples on the
-schematic, besides DRC, LVS and extraction of the two cells.
+The test stage first builds the transistor tables (``make tables``, about
+200 s on two cores), then runs pytest (774 tests and 16 expected failures,
+766 s). pytest holds ``emmer check-model`` on five cases, the full search of
+``emmer size`` once (the committed device table must be what it writes) and
+narrowed copies of it many times, the ngspice confirmations of the
+compensation, ``emmer op`` once, one run of each bench, the single-device
+mismatch checks and a 40-sample run of the offset bench. The build stage runs
+``make size`` again, warm, from the operating points that the test left in
+``build/smallsignal``. The signoff stage runs the dc, loop, loadstep, startup
+and ea_drive benches 30 times each (five corners, three temperatures, two
+input voltages), the openloop and psrr benches 15 times, the caps command
+5 times and the offset bench over 40 mismatch samples on the schematic,
+besides DRC, LVS and extraction of the two cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - 8 cores (s)
      - 2 cores (s)
    * - apt
      - 0
-     - 0
    * - tools
      - 0
-     - 0
    * - venv
-     - 20
-     - 28
+     - 29
    * - test
-     - 380
-     - 511
+     - 1067
    * - build
-     - 16
-     - 12
+     - 122
    * - pending, misses
      - 0
-     - 0
    * - signoff
-     - 70
-     - 204
+     - 597
    * - Whole run
-     - 486
-     - 755
+     - 1815
 
-The tables and the bench runs spread over the cores, which is where two cores
-lose against eight. On a machine without the Debian packages,
-``apt-get update`` and the install come on top, which was not measured here.
+The run before this one, at the commit that introduced the search, took
+2332 s, because one test of the compensation ran the full search with its
+confirmations on an empty cache. The whole run took 755 s on two cores before
+the search and the ea_drive bench existed.
 
 Budget
 ------
 
 The whole run must end within 60 minutes on two cores. Today it takes about
-13 minutes on two cores with all eight benches, 205 bench runs, which took
-204 s together. The planted faults of the plan add about 85 runs, which at the
-same cost would add about 2 minutes. The largest stage is pytest, about
-5 minutes on any number of cores. Later issues record their own times in this
-table.
+30 minutes, half of it pytest and a third of it signoff. The planted faults of
+the plan add about 85 bench runs, which at the signoff stage's cost of about
+2.7 s a run on two cores (225 runs in 597 s) would add about 4 minutes. Later
+issues record their own times in this table.
 
 Search of emmer size
 --------------------
@@ -86,8 +78,9 @@ Search of emmer size
 ``emmer size`` runs its search on the transistor tables in one Python process
 and its ngspice confirmations on the workers. Both runs below were made on
 this machine with ``emmer size --dry --workers 2`` on the committed targets
-(160 candidates), the first with an empty operating-point cache and the
-second with the cache that the first left.
+(160 candidates), held to six cores by ``taskset`` while a CI run used the
+other two, the first with an empty operating-point cache and the second with
+the cache that the first left.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +89,12 @@ second with the cache that the first left.
      - Time
      - What it runs
    * - Cold
-     - 6 min 23 s
+     - 4 min 29 s
      - The search (about 110 s), then 30 ngspice operating points for each of
-       the three candidates that were confirmed, and the two runs of the
+       the two candidates that were confirmed, and the two runs of the
        output-error prediction
    * - Warm
-     - 1 min 53 s
+     - 1 min 55 s
      - The search and the two runs of the output-error prediction
 
 The search takes about 0.7 s a candidate. Most of it is the no-load balance,
