@@ -14,10 +14,11 @@ TABLE := ldo/devices.toml
 STAMP := $(VENV)/.installed
 SAMPLES ?= 300
 MC_SEED ?= 1
+CROSSINGS_WORKERS ?= 4
 TABLES := build/tables/sky130_lvt.npz
 SIZED := build/sizing/devices.toml
 
-.PHONY: all build netlist layout tables size size-commit op signoff test netlist-commit model paper check-model mc clean
+.PHONY: all build netlist layout tables size size-commit op signoff test netlist-commit model paper check-model mc crossings clean
 
 all: signoff
 
@@ -82,6 +83,10 @@ mc: $(STAMP)
 	signoff sim signoff/ldo.toml offset --schematic --corner tt --samples $(SAMPLES) --seed $(MC_SEED) \
 		--out build/mc/signoff || echo "mc: signoff sim exited with $$?"
 	$(BIN)/python -m emmer.mc build/mc/signoff --samples $(SAMPLES) --seed $(MC_SEED) --out build/mc/report.txt
+
+# Phase margin, K_1 and load-step peaks over the finer grid of corners, loads and C_L, outside CI
+crossings: $(STAMP)
+	$(BIN)/emmer crossings --netlist ldo/ldo.spice --out build/crossings --workers $(CROSSINGS_WORKERS)
 
 clean:
 	rm -rf build

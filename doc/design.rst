@@ -147,21 +147,26 @@ scaled by its gm against gm1, at tt, 27 C, without the mean), and C_CA and
 C_SM on the exact model with small-signal parameters estimated from the
 tables (``src/emmer/tablesignal.py``). The candidates that hold every DC
 constraint and the balance are ranked by their least relative margin over
-the balance, the output error and C_CA + C_SM within 50 pF. The table
-estimate of K_1 is not safe at the cold corners (``tests/misses``), so the
-compensation of the best candidates is confirmed on the ngspice operating
+the balance, the output error and C_CA + C_SM within 50 pF. The output error
+is held at 13 mV, the 15 mV of the row less a margin of 2 mV for the mean
+(1.2 mV over the 300 samples of ``make mc``), which the estimate leaves out,
+and for the estimate's own error (its 3 sigma is 3 % under the bench's). The
+table estimate of K_1 is not safe at the cold corners (``tests/misses``), so
+the compensation of the best candidates is confirmed on the ngspice operating
 points of their own netlists, best first, and the first that holds is
-chosen. The output error is scored, not held, until the excursion model sizes
-the first current amplifier against it.
+chosen. The excursion model then predicts both load-step peaks at every
+point for that candidate (Excursion model).
 
-The result of ``emmer size`` on the committed targets (the 160 search lines
-and the 30 UNMET lines of shunt_range left out):
+The result of ``emmer size`` on the committed targets (the 160 search lines,
+the 30 UNMET lines of shunt_range and the line that names the output file
+left out):
 
 ::
 
+    candidate 1: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048: exact model on the ngspice operating points holds K_1, K_E and the phase margin within 50 pF (least K_1 1.383, least K_E 1.309, least phase margin 56.7 deg)
 
-    chosen of 160 candidates: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.004 (no-load balance +0.265, output error +0.004, C_CA + C_SM +0.432)
-    runner-up: B1 4, B2 2, I_CA 0.5 uA, I_L,min 20 uA, score +0.012, weakest output error +0.012
+    chosen of 160 candidates: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048 (no-load balance +0.231, output error +0.048, C_CA + C_SM +0.432)
+    runner-up: B1 4, B2 2, I_CA 0.5 uA, I_L,min 20 uA, score +0.037, weakest C_CA + C_SM +0.037
 
     constraint                       least figure                   margin   where (corner, temp, VIN)
     follower_saturation                  154.7 mV                +104.7 mV   sf, 125 C, 1.2 V
@@ -171,23 +176,32 @@ and the 30 UNMET lines of shunt_range left out):
     minimum_load                          19.4 uA                  +0.4 uA   sf, -40 C, 1.2 V
     ea_output_low                         21.6 mV                 +26.9 mV   sf, -40 C, 1.19 V
     mp_drive                                1.106                   +0.056   sf, -40 C, 1.19 V
-    no_load_balance             36.7 uA, 1.0097 V +0.265 (quiescent current)   ff, 125 C, 1.5 V
+    no_load_balance             38.5 uA, 1.0145 V +0.231 (quiescent current)   ff, 125 C, 1.5 V
     shunt_range                             1.721                   -8.279   fs, 125 C, 1.2 V, unmet at 30 points
+    no_load_balance             54.0 uA, 1.0420 V -0.079 (quiescent current)   fs, 125 C, 1.5 V, unmet at 1 points
 
     Mp 2040/1 um, M32 10 x 1/8 um, M1 to M4 3 x 5/1 um
-    Quiescent budget at fs, 125 C, 1.5 V, no load (VFB - VREF 36.4 mV, gate 35.4 mV below VIN, Mp gm 602 uA/V):
-      Mp into M32                  37.8 uA
-      error amplifier               6.9 uA
+    Quiescent budget at fs, 125 C, 1.5 V, no load (VFB - VREF 42.0 mV, gate 41.4 mV below VIN, Mp gm 657 uA/V):
+      Mp into M32                  41.5 uA
+      error amplifier               7.2 uA
       first current amplifier       2.5 uA
       bias                          2.8 uA
-      margin                        0.1 uA of 50 uA
+      margin                       -4.0 uA of 50 uA
     Closed forms (16) and (12) at tt, 27 C: Gm1 25.3 uA/V, Gm2,min 396 uA/V at 20.7 uA, C_CA 6.11 pF, C_SM 9.81 pF
     Exact model on the table estimate: C_CA 9.42 pF, C_SM 16.05 pF, least K_1 1.198, least phase margin 55.2 deg
     Exact model on the ngspice operating points: C_CA = 10.95 pF, C_SM = 24.34 pF, C_CA + C_SM 35.3 pF, 39.4 pF at the MIM high corner
     least K_1 1.383 at ff, 27 C, 1.5 V, Gm2 0.6 mS, C_L 1000 pF
     least K_E 1.309 at fs, 125 C, 1.5 V, Gm2 1.12 mS, C_L 1000 pF
     least phase margin 56.7 deg at fs, -40 C, 1.5 V, Gm2 0.498 mS, C_L 1000 pF
-    output error on the table estimate: 3 sigma 14.9 mV at tt, 27 C
+    Excursion model, 1 to 10 mA and back in 1 us into 1000 pF, C_X 0.14 pF:
+    undershoot                           320.8 mV                -235.8 mV   fs, 125 C, 1.2 V (limit 85 mV), over the limit at 30 of 30 points
+    overshoot                            333.9 mV                -248.9 mV   fs, 125 C, 1.5 V (limit 85 mV), over the limit at 30 of 30 points
+    output error on the table estimate: 3 sigma 12.4 mV at tt, 27 C, held at 13 mV
+    predicted output error at tt, 27 C, 1 mA: |mean| + 3 sigma 12.8 mV (mean 0.96 mV, sigma 3.95 mV), largest M26 2.76 mV, M29 1.38 mV, M28 0.97 mV
+    UNMET no_load_balance (quiescent current) 54.0 uA, 1.0420 V at fs, 125 C, 1.5 V: out of reach, see targets
+    UNMET undershoot (predicted) 320.8 mV at fs, 125 C, 1.2 V against 85 mV, over it at 30 points: out of reach, see targets
+    UNMET overshoot (predicted) 333.9 mV at fs, 125 C, 1.5 V against 85 mV, over it at 30 points: out of reach, see targets
+    emmer size UNMET: shunt_range at 30 points; no_load_balance at 1 points; undershoot 320.8 mV predicted; overshoot 333.9 mV predicted
 
 Of the 160 candidates, every one with I_L,min of 22 uA fails minimum_load at
 ff, 125 C, 1.5 V (M32 of 11 fingers reaches 25.0 uA). With B2 of 2 to 4 the
@@ -507,19 +521,228 @@ more than on the first schematic (102.7 to 293.1 mV and 162.1 to 327.6 mV),
 and the rejection misses its stretch target. The ea_drive bench holds the
 gate at its 1 mA and 10 mA voltages and steps V_D from -200 to 200 mV. Its
 class-AB ratio, the peak current into the gate at 100 mV over the quiescent
-one, is the range of the shunts seen at the gate (Class-AB range). The loop crosses unity at 21 to 297 kHz over
-the loads (loop bench), set by the small Gm1 that the compensation needs, so
-the loop cannot follow a 1 us edge. Within the edge the output is held by Mp
-alone, whose gate follows VOUT through C_SM and the current amplifier, and
-the undershoot barely changes from 1 nF to 100 pF (211.4 mV against 205.2 mV
-at tt, 27 C, 1.2 V). The step then sees roughly the output resistance of the pass device,
-about 1/Gm2, so 9 mA moves VOUT by some hundreds of mV. A charge balance on
-C_L over the loop's response time does not describe it, and
-``tests/test_transient.py`` keeps that hand calculation as a listed miss.
-The search of ``emmer size`` has no model of the excursion yet, so it cannot
-trade the gate drive (B2, B I_CA and the class-AB range) against the
-compensation. The rows stay open with their best figures until the
-excursion model is built.
+one, is the range of the shunts seen at the gate (Class-AB range). The loop
+crosses unity at 21 to 297 kHz over the loads (loop bench), so it cannot
+follow a 1 us edge. Within the edge Mp carries the load almost exactly (its
+current lags the load by at most about 0.4 mA at tt, 27 C), so the excursion is
+the VOUT change that moves the gate to the new load's voltage within the
+edge, and C_L hardly matters (211.4 mV at 1 nF against 205.2 mV at 100 pF
+at tt, 27 C, 1.2 V). The excursion model below describes this, and the rows
+are out of reach within the budgets, as shown there.
+
+Excursion model
+~~~~~~~~~~~~~~~
+
+``src/emmer/excursion.py`` integrates VOUT, the gate and node CA through one
+edge with scipy's ``solve_ivp`` (Radau), from the rest point at the first
+load to 6 us after the edge starts. Its terms are:
+
+- Mp's current, Cgg and Cgd from the transistor tables at each step's VSG
+  and VSD, taken as a resistor below the tables' least VSD of 50 mV;
+- the load ramp on C_L, and C_SM with Mp's Cgd between the gate and VOUT;
+- the first current amplifier: C_CA drives CA against R_CA and C_X, M26
+  carries I_CA + (CA at rest - CA) / R_CA between zero (class A) and the
+  largest current that its cascode passes, and B times its change is added
+  to the pull-down, scaled where M21 and M22 leave saturation;
+- the error amplifier's pull-up and pull-down against V_D and the gate
+  voltage, quasi-static.
+
+The last term and R_CA come from one ngspice run a point, the surface run
+(``src/emmer/templates/ea_surface.spice.j2``). It holds VOUT at VREF and the
+gate at 31 voltages from 0 to VIN, as the ea_drive bench does at two, and
+sweeps V_D from -0.5 to 0.5 V in 5 mV steps. It then holds CA and sweeps it
+for the current of M26. R_CA is the inverse slope of that current at rest.
+C_X is summed from the tables (gates of M26 and M29, Cgd of M27 and M35). The
+pull-down includes the mirror of the second current amplifier, so B2 needs no
+factor of its own in the model. A point takes about 5 s of ngspice and 1 s
+of integration.
+
+The model against the loadstep bench (1 nF, ``tests/test_excursion.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Undershoot, model / bench (mV)
+     - Overshoot, model / bench (mV)
+   * - tt, 27 C, 1.2 V
+     - 204.9 / 211.4
+     - 168.5 / 168.7
+   * - fs, 125 C, 1.2 V
+     - 320.8 / 318.6
+     - 167.4 / 167.1
+   * - fs, 125 C, 1.5 V
+     - 282.7 / 283.2
+     - 333.9 / 334.9
+
+Over all 30 points of ``emmer size`` the model gives 105.2 to 320.8 mV of
+undershoot and 154.5 to 333.9 mV of overshoot, where the spec run above gives
+107.7 to 318.6 mV and 162.1 to 334.9 mV. The test holds the three points
+within 25 % and within 5 %. Doubling or halving a figure fails both, and so
+does a swapped edge, which the model signs negative as the bench does. With
+the planted patch ``tests/faults/ca_class_a_cut.patch`` (no class-A cut-off)
+the overshoot at fs, 125 C, 1.5 V falls by 9 %. The 5 % comparison catches
+this and the 25 % comparison does not, which ``tests/misses`` lists.
+R_CA of the surface run agrees with 1/gm of M26 from the tables at 100 mV of
+VSD within 25 % at tt, 27 C. A tenth of I_CA raises the overshoot there from
+333.9 to 349.1 mV, and without C_CA the path carries no charge.
+
+What sets each edge shows in the charge that each path brings to the gate
+within the 1 us edge (model, tt, 27 C, 1.2 V, 1 nF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Pull-down
+     - Current amplifier
+     - Pull-up
+   * - 1 to 10 mA (gate falls 295 mV)
+     - 2.78 pC
+     - 2.46 pC
+     - 0.06 pC
+   * - 10 to 1 mA (gate rises 181 mV)
+     - 0.18 pC against
+     - 0.13 pC
+     - 2.05 pC
+
+The rest of the gate's charge comes through C_SM from VOUT itself, which is
+why VOUT must move by some hundreds of mV. On the rising load the error
+amplifier's pull-down (about 6 uA at its peak) and the current amplifier
+share the work. The current-amplifier path is slow, because M26 runs at only
+about 5 uA/V with its cascode (R_CA 160 to 236 kohm, R_CA (C_CA + C_X) of
+1.8 to 2.6 us against the 1 us edge). On the falling load the path can only
+take away pull-down, and the error amplifier has cut its pull-down off
+within the first 0.3 us, so the current amplifier gives almost nothing and
+the pull-up M19 to M20 lifts the gate alone. Its peak is set by the shunts,
+not by I_B (3.7 uA at tt, 27 C and 5.1 uA at fs, 125 C, 1.5 V, with I_B of
+1 or 2 uA alike). At 1.2 V the overshoot then stops at about 170 mV, where
+VIN - VOUT falls to about 30 mV and Mp's own triode cuts its current.
+
+``emmer size`` holds undershoot and overshoot at 100 mV less a margin of
+15 mV, at every corner, temperature and VIN into 1 nF, on the netlist of the
+candidate that the compensation confirms. The margin covers the model's
+error, at most 3.1 % on the committed design and up to 11 % on the variants
+below, at the size of the limit. The search ranks its candidates before any
+ngspice run, so the excursions do not enter the ranking. Both constraints
+are named in the targets as out of reach, and the tool prints them as
+UNMET with their figures.
+
+The levers that the model shows were each run on a scratch copy of the
+netlist, with the model and the loadstep bench at the three points above
+(bench figures, undershoot / overshoot in mV, 1 nF; model figures within
+3 % except where noted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, 27 C, 1.2 V
+     - fs, 125 C, 1.2 V
+     - fs, 125 C, 1.5 V
+     - What it costs
+   * - Committed design
+     - 211.4 / 168.7
+     - 318.6 / 167.1
+     - 283.2 / 334.9
+     -
+   * - 1. B2 = 2 (M19, M20 16 fingers, M21, M22 2 fingers, caps kept)
+     - 127.8 / 161.9
+     - 208.8 / 163.6
+     - 175.4 / 248.2
+     - no C_CA and C_SM within 50 pF (Search); model 4.5 % low on the overshoot at fs, 125 C, 1.5 V
+   * - 2. IBIAS of 2 uA, so every bias current doubles
+     - 182.0 / 167.6
+     - 282.4 / 166.8
+     - 245.6 / 324.9
+     - iq 57.8 uA at tt, 27 C, 1.2 V and 85.4 uA at fs, 125 C, 1.5 V
+   * - 3. Shunts M5 and M6 of 3/8 um (M32 3 x 3/8 um)
+     - 150.4 / 165.5
+     - 235.7 / 165.9
+     - 206.0 / 265.1
+     - follower_saturation -23.6 mV at ff, 125 C, 1.2 V; model 5 to 11 % low
+   * - 4. M26 and M29 of 5/2 um fingers (R_CA 199 to 132 kohm at tt)
+     - 173.3 / 168.8
+     - 257.1 / 157.9
+     - 217.4 / 329.5
+     - model 7 to 10 % high, C_X not re-summed
+
+No attempt brings either row near 100 mV, and every one that helps costs
+another row. The model gives the size of the gap. Scaling both the pull-up
+and the pull-down of the surface by eight brings the overshoot at fs,
+125 C, 1.5 V to 85 mV but leaves 124 mV of undershoot and 144 mV of
+overshoot at fs, 125 C, 1.2 V, and no lever of the current amplifier moves
+the overshoot, for the reason above. A class-AB current of eight times the
+present one needs either about eight times I_B in the error amplifier, which
+attempt 2 shows is far outside the 50 uA of the iq row, or a class-AB range
+of about 50, against the 1.7 to 6.6 that the shunts allow (Class-AB range).
+Both rows therefore stay open with their best figures.
+
+Crossing run
+~~~~~~~~~~~~
+
+The crossing run repeats the loop, openloop and loadstep benches on a finer
+grid than signoff, outside CI. You start it with ``make crossings``, which
+calls ``emmer crossings --netlist ldo/ldo.spice --out build/crossings
+--workers 4`` (set ``CROSSINGS_WORKERS`` for another count). It covers every
+corner (tt, ss, ff, sf and fs of the kit's model library) at -40, 27 and
+125 C and VIN of 1.2, 1.35 and 1.5 V. The loop and openloop benches run at
+loads of 0, 0.03, 0.1, 0.3, 1, 3 and 10 mA, and every bench runs with C_L of
+100, 220, 470 and 1000 pF. The load step is the one of the bench, 1 mA to
+10 mA and back with 1 us edges.
+
+The decks are derived from the committed benches by rewriting their foreach
+lines and the value of cload, and the run stops with an error when one of
+these lines is not found exactly once. Each corner, temperature and VIN gives
+one deck a bench (135 in all), and each deck runs in its own folder under
+``build/crossings/runs``. K_1 comes from the same open-loop fit that the k1
+row uses. A point whose figure is missing, unreadable or whose fit fails is
+listed as failed in the report, and the command then exits with an error.
+An undershoot or overshoot that the bench signs negative (VOUT moved the
+wrong way) is a failure too.
+
+``build/crossings/report.txt`` gives the worst figures with the point where
+each occurs, and ``points.csv`` (loop and openloop) and ``steps.csv``
+(loadstep) hold every point. The report of the run on the committed netlist
+is kept in ``doc/crossings.txt``. It took 6.7 min on 4 workers, with no
+failed point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Corner, temperature, VIN
+     - Load, C_L
+   * - Least phase margin
+     - 74.60 deg
+     - fs, -40 C, 1.5 V
+     - 0 mA, 1000 pF
+   * - Least K_1
+     - 1.400
+     - sf, -40 C, 1.2 V
+     - 0 mA, 470 pF
+   * - Largest undershoot
+     - 318.6 mV
+     - fs, 125 C, 1.2 V
+     - 1 to 10 mA, 1000 pF
+   * - Largest overshoot
+     - 348.4 mV
+     - fs, 125 C, 1.5 V
+     - 10 to 1 mA, 100 pF
+
+The least phase margin lies on the grid of the phase_margin row. The least
+K_1 does not. The points of this run at the loads, C_L and VIN of the k1 row
+give 1.610 at least (sf, 125 C, no load, 1 nF), and at sf, -40 C, 1.2 V with
+no load K_1 is 1.83 at 100 pF, 1.41 at 220 pF, 1.40 at 470 pF and 1.67 at
+1 nF, so the least K_1 lies at a C_L between the two of the row. Both figures
+still meet their rows (45 deg and 1).
+
+Both load-step peaks grow with temperature. The undershoot falls and the
+overshoot rises with VIN, and C_L moves either peak by 15 mV at most at a
+given corner, temperature and VIN. The largest undershoot is at 1 nF, as the
+undershoot row takes it. The largest overshoot is at 100 pF, 13.5 mV above
+the largest at 1 nF (334.9 mV). Both are far above the 100 mV of their rows.
 
 Output error
 ~~~~~~~~~~~~
@@ -633,8 +856,8 @@ The row is met on the schematic, with 1.9 mV of margin over 40 samples and
 variance, as design review R7 foresaw, but with B1 = 4 its DC current B1 I_CA
 is 2 uA instead of 4 uA, and M26 has four fingers instead of one, so the sigma
 at the output fell from 9.3 to 3.8 mV. The search of ``emmer size`` scores
-this figure from the tables (14.9 mV for the committed candidate, so the
-table estimate is pessimistic by about a sixth) but does not hold it yet. On
+this figure from the tables and holds it at 13 mV (12.4 mV for the committed
+candidate, Output error of the first current amplifier below). On
 the first schematic three attempts at larger CA devices (``emmer size --dry``
 on copies of the targets, not committed) did not close it:
 
@@ -657,6 +880,103 @@ capacitance at node CA and slows the fast path. At B = 16 the compensation
 could not take it. At B = 4 a larger M26 fits, and the schematic item of the
 row is closed. ``ldo:spec:output_error`` stays open until the regulator is
 laid out and extracted.
+
+Output error of the first current amplifier
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A threshold shift in M26 or M29 changes the current that M29 delivers into
+N16. M22 copies it onto GATE, and the loop cancels it with an error voltage of
+that current over Gm1. Design review R13 gives the gain from the gate of M26
+to VOUT as B (C_CA + C_X) / (Gm1 tau) with tau = R_CA (C_CA + C_X), which is
+B / (Gm1 R_CA) at DC. A fast first current amplifier (small tau) therefore
+costs output error.
+
+``tests/test_outputerror.py`` compares this gain with the tool's other figures
+on the committed design at tt, 27 C, VIN 1.2 V and 1 mA. The R13 gain is
+computed from the table estimate of the small-signal elements
+(``src/emmer/tablesignal.py``) with B = 4, R_CA = 179.0 kohm, C_X = 0.142 pF,
+C_CA = 10.95 pF, tau = 1.985 us and Gm1 = 25.33 uA/V. The dc run puts a 1 mV
+source in series with the gate of M26 in a copy of the netlist. Raising the
+gate by 1 mV raises VOUT, because M28 holds the current of M26, so CA falls,
+M29 delivers more current into N16, and M22 pulls GATE down.
+
+.. list-table:: Gain from M26 to VOUT, tt, 27 C, 1.2 V, 1 mA
+   :header-rows: 1
+
+   * - Figure
+     - Gain (mV/mV)
+   * - R13, B (C_CA + C_X) / (Gm1 tau) from the tables
+     - 0.882
+   * - dc run, 1 mV in series with the gate of M26
+     - +0.840
+   * - Predictor (``src/emmer/mismatch.py``), gain from the gate
+     - 0.817
+   * - Predictor, per volt of threshold (0.876 of a gate step)
+     - 0.716
+   * - Table estimate of the output error, per volt of threshold
+     - 0.752
+
+The gains are held to 15 %. M26 and M29 share one gain and carry about 60 %
+of the variance, so a gain error e moves the output error by about 0.6 e,
+and 15 % keeps that within the 10 % to which the table estimate is held
+against the predictor. The R13 gain agrees with the dc run (1.05 times) and
+with the predictor's gain from the gate (1.08 times). It is 1.17 times the
+table estimate of the output error, because the B of R13 leaves out the
+cascode degeneration of M29, 1 + gds29 / (gm30 + gmbs30), which the table
+estimate holds. It is 1.23 times the predictor's figure per volt of threshold,
+because in the kit's model a threshold shift moves the current of M26 by only
+0.876 of the same step on the gate. Both cases are listed in
+``tests/misses``.
+
+The table estimate of the output error (``src/emmer/outputerror.py``), which
+the search holds at tt, 27 C, looks up each mirror device at its own VDS
+from the operating point of the tables (0.110 V for M26 and M29, not 0.2 V),
+divides the gm of each mirror output by the degeneration of its cascode, and
+counts the cascodes, of which M27 is the largest. It does not hold the
+threshold-to-gate factor of the kit's model, which the tables cannot show,
+so its PMOS terms are up to 1/0.86 pessimistic. You can print the
+comparison with ``.venv/bin/pytest -s tests/test_outputerror.py``.
+
+.. list-table:: Three sigma of VOUT - VREF, tt, 27 C, 1.2 V, 1 mA, committed netlist
+   :header-rows: 1
+
+   * - Figure
+     - Total (mV)
+     - M26 (mV)
+     - M29 (mV)
+     - M28 (mV)
+     - M16, M22 (mV each)
+   * - Table estimate, each device at VDS 0.2 V (before)
+     - 14.95
+     - 3.89
+     - 1.94
+     - 0.99
+     - 0.78
+   * - Table estimate
+     - 12.38
+     - 2.90
+     - 1.45
+     - 0.98
+     - 0.77
+   * - Predictor, ``python -m emmer.mismatch ldo/ldo.spice``
+     - 11.86
+     - 2.76
+     - 1.38
+     - 0.97
+     - 0.81
+   * - Offset bench, ``make mc`` (seed 1, 300 samples)
+     - 12.75
+     -
+     -
+     -
+     -
+
+The terms are one sigma at VOUT, and the totals are three sigma without the
+mean. The predictor's mean is 0.96 mV, so its abs(mean) + 3 sigma is
+12.8 mV, against 13.1 mV on the 40 samples of signoff and 13.9 mV on the 300
+of ``make mc``. The table estimate gives M27 0.68 mV and M30 0.34 mV where the
+predictor gives 0.50 and 0.23 mV. The tables put gds / gm of M26 and M29 at
+0.37, between their rows at VDS 0.1 and 0.2 V, where ngspice has 0.25.
 
 Quiescent current at fs and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -789,6 +1109,140 @@ point. The row ``ldo:spec:iq/schematic`` stays open with the best figure of
 the committed design, 56.8 uA, and the balance at fs, 125 C is listed out of
 reach in the targets.
 
+No-load balance at fs and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At fs, 125 C, 1.5 V and no load the balance predicted VOUT 1.0364 V and 49.9 uA of quiescent
+current, where an op of the committed netlist gives 1.0450 V and the dc bench 56.8 uA. Evaluated at
+the op's own VOUT and I_D1, each relation of the balance was compared with the device currents of
+the op. The gap of Mp and the sink agree within 1.2 %, and at the op's terminal voltages the tables
+give the currents of M1, M2, M13 and M22 within 1 %. The pull-down did not: the model gave 0.930 uA through M22 where ngspice has 1.150 uA.
+
+.. list-table:: Pull-down path at the op's I_D1 of 0.557 uA (fs, 125 C, 1.5 V, no load)
+   :header-rows: 1
+
+   * - Figure
+     - ngspice op
+     - Before
+     - After
+   * - DC error of the first current amplifier into N16 (M29 - M31)
+     - 152 nA
+     - 0
+     - 138 nA
+   * - VSD of M26 / M29
+     - 128.5 / 156.4 mV
+     - 141.8 / 141.8 mV
+     - 125.7 / 151.7 mV
+   * - VDS of M16 / M22
+     - 187 / 198 mV
+     - VGS / 200 mV
+     - 161 / 171 mV
+   * - I_13
+     - 0.994 uA
+     - 0.970 uA
+     - 0.970 uA
+   * - Pull-down through M22
+     - 1.150 uA
+     - 0.930 uA
+     - 1.115 uA
+
+Most of the difference is the DC error of the first current amplifier. M27 sits between the drain
+and the gate of M26, so its VSD is VSG26 - VSD26, and at 125 C it runs in triode (75 mV against a
+VDsat of 93 mV). That leaves M26 at less VSD than M29, whose cascode M30 drives the low node N16,
+so M29 carries 4.3 times I_CA against the 4 times that M31 takes off. The old model put M26 and M29
+at the same VSD, which cancels the error exactly. ``Point.ca_input`` now solves VSD26 with M27
+carrying I_CA, and ``Point.ca_error`` solves VSD29 with M30 at its own VDS to N16. The rest is the
+mirror M16 to M22, which the old model took with M16 at VDS = VGS and M22 at 200 mV. ``mirrored``
+now places both at the VDS that M15 and M21 leave below VCN. At five points the new DC error
+follows an op of the netlist within 15 nA (tt, 27 C: 13 against 22 nA, ss and sf at -40 C: 6 and -7 against
+-3 and -4 nA, ff, 125 C: 86 against 90 nA, all at no load).
+
+.. list-table:: No-load balance, 1.5 V, before and after (``pytest tests/test_balance.py``)
+   :header-rows: 1
+
+   * - Figure
+     - fs, 125 C: op or dc bench
+     - fs, 125 C: before
+     - fs, 125 C: after
+     - ff, 125 C: op
+     - ff, 125 C: before
+     - ff, 125 C: after
+   * - VOUT
+     - 1.0450 V
+     - 1.0364 V
+     - 1.0420 V
+     - 1.0135 V
+     - 1.0097 V
+     - 1.0145 V
+   * - Quiescent current
+     - 56.8 uA
+     - 49.9 uA
+     - 54.0 uA
+     -
+     - 36.7 uA
+     - 38.5 uA
+   * - Gate below VIN
+     - 43.9 mV
+     - 35.4 mV
+     - 41.4 mV
+     -
+     - 71.3 mV
+     - 75.3 mV
+
+The remaining 3.0 mV of VOUT come from errors that partly cancel. The followers carry the current
+of M7 and M8 (1.163 and 1.134 uA, from channel-length modulation down the bias chain) where the
+model takes I_B, VCP and VCN sit 6 mV high and 33 mV low, the tables give M6 in triode 38 mV more
+VGS than ngspice, and M20 at 5 mV of VSD carries 45 % more in the tables. These live in the input
+stack and the bias, outside the balance.
+
+The change does not move what ``emmer size`` writes into ``ldo/devices.toml``. Rerunning the
+search of the committed targets on the tables (``search.run`` with ``report.table_signal`` over the
+160 candidates, as ``emmer size`` runs it ahead of its ngspice step) ranks the same eight
+candidates first with the same scores, and 12 stay feasible. The no-load balance part of the
+chosen candidate falls from +0.265 to +0.231 (ff, 125 C) and stays above its output-error part,
+which sets the score at +0.048. What changes is the report of ``emmer size``: the
+quiescent budget at fs, 125 C, 1.5 V rises from 49.9 to 54.0 uA (Mp into M32 37.8 to 41.5 uA,
+error amplifier 6.9 to 7.2 uA), so the excused no-load balance at fs, 125 C is now printed as
+unmet (quiescent current 54.0 uA against 50 uA).
+
+M8 at 1 mA
+~~~~~~~~~~
+
+The operating-point table of ``emmer op`` predicted the headroom of M7 and M8 both at the balance of
+the input stack, where M6 carries 2 I_B. At fs, 125 C, 1.2 V and 1 mA the output of the op sits
+7.35 mV above VREF (VGS2 - VGS4), I_D2 is 1.34 uA, and M6 carries 2.42 uA, so D4 is 925 mV and M8
+has 134 mV of VSD - VDsat against 186 mV predicted. ``operating.loaded_shift`` now solves the
+balance of the sizing with the load added to the current of Mp, on both sides of VREF, and
+``operating.shunt_margins`` predicts M4, M6 and M8 with M6 at I_B + I_D2 there. It needs the mended
+pull-down: with the old one the loaded balance lies 0.75 mV below VREF.
+
+.. list-table:: Devices on D4 at 1.2 V and 1 mA (``pytest tests/test_operating.py``)
+   :header-rows: 1
+
+   * - Device
+     - Least VDS - VDsat, op (mV)
+     - Where
+     - Before (mV)
+     - After (mV)
+   * - M4
+     - 167
+     - sf, 125 C
+     - 155
+     - 164
+   * - M6
+     - 74
+     - fs, 125 C
+     - 116
+     - 84
+   * - M8
+     - 134
+     - fs, 125 C
+     - 186
+     - 146
+
+The predicted shift at fs, 125 C is 8.47 mV against 7.35 mV in the op. The block of this table in
+this document is written by ``emmer op`` and will show the new figures when it is next run.
+
 Operating points
 ~~~~~~~~~~~~~~~~
 
@@ -837,7 +1291,7 @@ than predicted (``tests/misses``).
      - 167
      - sf, 125 C
      - weak inversion
-     - 155
+     - 164
      - 
    * - M5
      - 111
@@ -849,7 +1303,7 @@ than predicted (``tests/misses``).
      - 74
      - fs, 125 C
      - saturation
-     - 116
+     - 84
      - 
    * - M7
      - 172
@@ -861,8 +1315,8 @@ than predicted (``tests/misses``).
      - 134
      - fs, 125 C
      - saturation
-     - 186
-     - differs by 52 mV
+     - 146
+     - 
    * - M9
      - -146
      - fs, 125 C
@@ -1304,6 +1758,114 @@ leaves K_1 at 0.043 at 100 pF and 0.3 mS, where the internal loop peaks above
 0 dB and the phase margin is -36 deg in ngspice and -37.6 deg on the exact
 model. The closed forms are therefore only a starting point for the SKY130
 regulator, which must be sized on the exact model.
+
+Feedforward through the minimum load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate of the minimum load M32 is D4, the gate of the shunt M6. A change of I_D2 flows through M6,
+so D4 moves with the feedback input and M32 copies the change onto the output by gm32 / gm6. The
+regulator therefore has a second transconductance from VFB straight to VOUT,
+
+.. math::
+
+   G_F = \frac{g_{m32}}{g_{m6}} g_{m2}, \qquad \omega_F = \frac{g_{m6}}{C_{D4}},
+
+where C_D4 holds the gates of M6 and M32 and the drains of M4 and M8. Fig. 2 of the reference paper
+has no such path. At no load G_F is 62 to 98 % of Gm2 over the corners, temperatures and input
+voltages, at 0.1 mA at most 20 %, and at 1 mA and above at most 3.3 %. The path adds zeros but leaves the three poles of Fig. 2, so K_1 and K_E do not
+see it, while the phase margin does. ``model.Params`` takes it as ``G_F`` and ``omega_F`` (zero and
+infinity by default, which is Fig. 2), and ``model.feedforward`` computes both from the device
+quantities of an operating point.
+
+The figures below are at fs, -40 C, 1.5 V, no load and 1 nF, where the sizing finds its least phase
+margin. The bench is ``ldo/benches/loop.spice`` on the committed netlist (the run of
+``tests/test_stability.py``). For the second row the gate of M32 was taken out of the subcircuit and
+held by a DC source at the operating-point value of D4 (0.8756 V). The ac and op runs have no
+mismatch, so no seed applies.
+
+.. list-table:: Phase margin at fs, -40 C, 1.5 V, no load, 1 nF
+   :header-rows: 1
+
+   * - Run
+     - Phase margin (deg)
+     - Crossing (kHz)
+   * - Loop bench
+     - 74.6
+     - 130
+   * - Loop bench, gate of M32 held at DC
+     - 54.6
+     - 121
+   * - Exact model of the sizing (no G_F)
+     - 56.7
+     - 125
+   * - Exact model with G_F = 378 uA/V, f_F = 4.21 MHz
+     - 77.9
+     - 136
+   * - Exact model with 2 G_F
+     - 87.8
+     -
+   * - Exact model with -G_F
+     - 22.5
+     -
+
+With G_F from an operating point of the same netlist (gm2 36.9 uA/V, gm6 13.1 uA/V, gm32 134 uA/V),
+the model tracks the phase of the bench loop gain within 1 deg up to 63 kHz and within 6.5 deg up to
+400 kHz. The lag that is left comes from the poles inside the error amplifier, which the model does not
+have. Over the eight points of the loop bench at all 30 corners, temperatures and input voltages,
+the model with G_F lies within 5 deg of the bench at every point at -40 C and 27 C. At 125 C it is
+up to 6 deg optimistic at tt, no load and 100 pF, and up to 42 deg pessimistic at ff and fs, as
+described below.
+
+Note that the sizing does not use the path yet, because ``smallsignal.py`` does not extract G_F.
+``test_phase_margin_against_loop_bench`` therefore stays in ``tests/misses``. To take the path into
+the sizing, you add M4, M6 and M8 to ``smallsignal.DEVICES``, return ``G_F`` and ``omega_F`` from
+``smallsignal.parameters`` through ``model.feedforward``, pass them in ``smallsignal.to_params``,
+and add them to the fields of ``exact.operating_set`` and to the parameters of
+``exact._least_margin``. The cache in ``build/smallsignal`` is keyed by the netlist only, so it must
+be cleared. On the committed netlist and targets that change moves the compensation as follows
+(``exact.compensate_exact`` on the ngspice parameters of every corner with G_F added):
+
+.. list-table:: Compensation with and without G_F
+   :header-rows: 1
+
+   * - Figure
+     - Committed (no G_F)
+     - With G_F
+   * - C_CA
+     - 10.95 pF
+     - 9.42 pF
+   * - C_SM
+     - 24.34 pF
+     - 16.05 pF
+   * - C_CA + C_SM
+     - 35.29 pF
+     - 25.47 pF
+   * - Least K_1
+     - 1.383 (ff, 27 C, 1.5 V, 1 nF)
+     - 1.166 (ff, 27 C, 1.5 V, 1 nF)
+   * - Least K_E
+     - 1.309 (fs, 125 C, 1.5 V, 1 nF)
+     - 1.310 (fs, -40 C, 1.5 V, no load, 1 nF)
+   * - Least phase margin, model
+     - 56.7 deg (fs, -40 C, 1.5 V, no load)
+     - 58.6 deg (fs, 125 C, 1.5 V, 0.1 mA, 1 nF)
+   * - Least phase margin, loop bench
+     - 74.6 deg (fs, -40 C, 1.5 V, no load)
+     - 63.3 deg (fs, -40 C, 1.5 V, no load)
+
+Without G_F the phase margin of 55 deg is what sets the capacitors: the least pair that holds K_1
+and K_E (9.42 and 16.05 pF) has 47.6 deg on the model, so the grid walks on to 35.29 pF. With G_F
+the same pair has 58.6 deg, and K_1 and K_E set the size. The loop bench on a netlist with the
+smaller pair gives 63.3 deg at its least point. The search scores its candidates on the same exact
+model with table parameters, so the table estimate would need G_F as well, and the ranking was not
+rerun with it. The openloop bench was not run on the smaller pair.
+
+At 125 C the model stays pessimistic with or without G_F. At fs, 125 C, 1.5 V, 0.1 mA and 1 nF it
+gives 70.0 deg with G_F where the bench gives 112.3 deg. There the loop gain of the model is 2.3
+times that of the bench at every frequency. A current injected into GATE gives R_o1 = 324 kohm in
+the bench, exactly the extracted value, so Gm1 is what differs: 5.35e-5 A/V from the mirror ratios
+against 2.18e-5 A/V from the bench. D1 and D2 take 2.7 and 1.6 times the conductance gm17 and gm18
+that the ratios assume (M17 and M18 have gds above gm there), and X2 follows VREF by 0.80 only. That is a matter for ``smallsignal.parameters`` and was not changed.
 
 Layout technology
 -----------------

@@ -61,15 +61,11 @@ def balance(root, tmp_path_factory, tables, targets, committed):
     return state, simulated
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses: the balance predicts 51.1 uA where the dc bench "
-                                       "gives 58.4 uA, because VOUT is predicted 7.7 mV low")
 def test_quiescent_current_against_dc(balance):
     state, simulated = balance
     assert state["iq"] * 1e6 == pytest.approx(simulated["iq_ua"], rel=IQ_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses: the balance predicts VOUT 1.0364 V where the dc "
-                                       "bench gives 1.0441 V")
 def test_vout_at_no_load_against_dc(balance):
     state, simulated = balance
     assert state["vout"] == pytest.approx(simulated["vout_v"], abs=VOUT_TOLERANCE)
@@ -78,6 +74,75 @@ def test_vout_at_no_load_against_dc(balance):
 def test_gate_gap_against_dc(balance):
     state, simulated = balance
     assert state["gap"] == pytest.approx(simulated["gate_gap_mv"] * 1e-3, abs=GATE_TOLERANCE)
+
+
+# Currents into N16 at the bench's own no-load point
+PULL_DOWN = {"M1": "nfet", "M13": "pfet", "M22": "nfet", "M29": "pfet", "M31": "nfet"}
+PULL_DOWN_OP = """Currents of the pull-down path with no external load
+
+vin vin 0 {vdd}
+vref vref 0 1.0
+ibias 0 ibias 1u
+xdut vin 0 vref out out ibias ldo
+
+.control
+set num_threads=1
+set numdgt=8
+op
+let n16 = v(xdut.n16)
+print n16
+""" + "".join(f"print @m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_01v8_lvt[id]\n" for name, kind in PULL_DOWN.items()) + """.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def pull_down(root, tmp_path_factory, committed):
+    corner, temp, vin = BALANCE
+    text = run_bench(root, committed, tmp_path_factory.mktemp("pull_down"), "pull_down", PULL_DOWN_OP, corner, temp, vin)
+    names = {name: f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_01v8_lvt[id]" for name, kind in PULL_DOWN.items()}
+    found = simulate.values(text, ["n16", *names.values()], source="pull_down")
+    return {"n16": found["n16"], **{name: abs(found[probe]) for name, probe in names.items()}}
+
+
+def test_first_current_amplifier_error_against_op(tables, targets, committed, pull_down):
+    # M27 in triode leaves M26 at less VSD than M29, so M29 passes more than M31 takes off
+    here = predicted_point(tables, targets, committed, *BALANCE)
+    predicted = here.ca_error(pull_down["n16"])
+    simulated = pull_down["M29"] - pull_down["M31"]
+    print(f"DC error into N16 at {BALANCE}: predicted {predicted * 1e9:.1f} nA, op {simulated * 1e9:.1f} nA "
+          f"(M29 {pull_down['M29'] * 1e6:.3f} uA, M31 {pull_down['M31'] * 1e6:.3f} uA)")
+    assert predicted == pytest.approx(simulated, rel=0.3)
+
+
+def test_pull_down_against_op(tables, targets, committed, pull_down):
+    # Same I_D1 as the op, so that only the mirrors and N16 are compared
+    here = predicted_point(tables, targets, committed, *BALANCE)
+    pull, i_13 = here.mirrored(pull_down["M1"])
+    print(f"pull-down at I_D1 {pull_down['M1'] * 1e6:.3f} uA: predicted M13 {i_13 * 1e6:.3f} uA, M22 {pull * 1e6:.3f} uA; "
+          f"op M13 {pull_down['M13'] * 1e6:.3f} uA, M22 {pull_down['M22'] * 1e6:.3f} uA")
+    assert i_13 == pytest.approx(pull_down["M13"], rel=0.1)
+    assert pull == pytest.approx(pull_down["M22"], rel=0.1)
+
+
+def test_falling_root_takes_the_first_fall(tables, targets, committed):
+    here = predicted_point(tables, targets, committed, *BALANCE)
+
+    # Falls at 0.1 V, rises at 0.2 V and falls again at 0.3 V
+    def excess(vsd):
+        return -(vsd - 0.1) * (vsd - 0.2) * (vsd - 0.3)
+
+    assert here._falling_root(excess, "M0", lambda vsd: True) == pytest.approx(0.1, abs=1e-5)
+    assert here._falling_root(lambda vsd: -excess(vsd), "M0", lambda vsd: True) == pytest.approx(0.2, abs=1e-5)
+
+
+@pytest.mark.parametrize("excess, allowed", [(lambda vsd: 1.0, lambda vsd: True), (lambda vsd: -1.0, lambda vsd: True),
+                                             (lambda vsd: 0.1 - vsd, lambda vsd: vsd < 0.05),
+                                             (lambda vsd: float("nan"), lambda vsd: True)])
+def test_falling_root_without_a_fall_fails(tables, targets, committed, excess, allowed):
+    here = predicted_point(tables, targets, committed, *BALANCE)
+    with pytest.raises(devices.DeviceTableError, match="M0"):
+        here._falling_root(excess, "M0", allowed)
 
 
 # Gate at the bench's own dropout point

@@ -2,7 +2,7 @@
 
 import pytest
 
-from emmer import operating, simulate
+from emmer import devices, operating, simulate, sizing, table
 
 
 @pytest.fixture(scope="module")
@@ -34,10 +34,63 @@ def test_prediction_within_limit_for_the_stack(points):
         assert "differs" not in row(text, name), row(text, name)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses: M8 is predicted at balance, I_D2 = I_B")
 def test_prediction_within_limit_for_m8(points):
     text, _ = operating.report(points, "emmer op")
     assert "differs" not in row(text, "M8"), row(text, "M8")
+
+
+def test_loaded_shift_against_op(root, points):
+    # At fs, 125 C and 1 mA the output sits above VREF; VFB - VREF is VGS2 - VGS4 of the op
+    measured, _ = points[("fs", 125)]
+    simulated = measured["M2"]["vgs"] - measured["M4"]["vgs"]
+    parts = table.load(root / "ldo" / "devices.toml")
+    here = sizing.point(devices.load(root / "build" / "tables" / "sky130_lvt.npz"),
+                        sizing.read_targets(root / "ldo" / "targets.toml"), sizing.candidate_of(parts),
+                        sizing.from_table(parts), "fs", 125, 1.2)
+    shift = operating.loaded_shift(here, 1e-3)
+    print(f"VFB - VREF at fs, 125 C, 1.2 V, 1 mA: predicted {shift * 1e3:.2f} mV, op {simulated * 1e3:.2f} mV")
+    assert shift == pytest.approx(simulated, abs=2.5e-3)
+
+
+class Balance:
+    """Stand-in for a point whose loaded margin is given as a function of the shift."""
+
+    corner, temp, vin, vref = "tt", 27, 1.2, 1.0
+
+    def __init__(self, margin):
+        self.margin = margin
+
+    def pair_currents(self, shift):
+        return shift, shift
+
+    def sink(self, shift):
+        return 0.0
+
+    def mp_gap(self, current, vsd):
+        return self.margin(self.vin - self.vref - vsd) + current
+
+    def mirrored(self, i_d1):
+        return 0.0, 0.0
+
+    def pull_up_gap(self, i_d2, current):
+        return 0.0
+
+
+def test_loaded_shift_takes_the_first_rise():
+    # Rises through zero at -32 mV, falls at 1 mV and rises again at 52 mV
+    def margin(shift):
+        return (shift + 0.032) * (shift - 0.001) * (shift - 0.052)
+
+    assert operating.loaded_shift(Balance(margin), 0.0) == pytest.approx(-0.032, abs=1e-5)
+    assert operating.loaded_shift(Balance(lambda shift: shift - 0.012), 0.0) == pytest.approx(0.012, abs=1e-5)
+    assert operating.loaded_shift(Balance(lambda shift: shift + 0.012), 0.0) == pytest.approx(-0.012, abs=1e-5)
+
+
+@pytest.mark.parametrize("margin", [lambda shift: 1.0, lambda shift: -1.0, lambda shift: 0.05 - shift,
+                                    lambda shift: shift - 0.15, lambda shift: float("nan")])
+def test_loaded_shift_without_a_balance_fails(margin):
+    with pytest.raises(ValueError, match="no balance"):
+        operating.loaded_shift(Balance(margin), 0.0)
 
 
 def test_report_flags_a_difference(points):

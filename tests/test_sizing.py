@@ -17,7 +17,8 @@ RATIO_STEP = 1e-3
 CURRENT_STEP = 1e-8
 RELATIVE_STEP = 1e-4
 STEPS = {"mp_drive": RATIO_STEP, "shunt_range": RATIO_STEP}
-MARGINS = [name for name in constraints.CONSTRAINTS if name not in ("minimum_load", "no_load_balance")]
+MARGINS = [name for name in constraints.CONSTRAINTS
+           if name not in ("minimum_load", "no_load_balance", *constraints.EXCURSIONS)]
 BALANCE_PARTS = ("quiescent current", "VOUT", "gm of Mp")
 
 
@@ -315,6 +316,27 @@ def test_pick_takes_a_feasible_candidate_over_more_margin_in_either_order():
     failing = assessment(sizing.Candidate(6, 1, 0.5e-6, 20e-6), 0.3, failed=[broken])
     assert search.pick([feasible, failing])[0] is feasible
     assert search.pick([failing, feasible])[0] is feasible
+
+
+def test_pick_holds_the_output_error_in_either_order():
+    # Just past the held limit, the output error makes a candidate infeasible whatever its other margins
+    holding = assessment(sizing.Candidate(4, 1, 0.5e-6, 20e-6), 0.01)
+    holding.parts["output error"] = 0.001
+    missing = assessment(sizing.Candidate(6, 1, 0.5e-6, 20e-6), 0.3)
+    missing.parts["output error"] = -0.001
+    assert holding.feasible and not missing.feasible
+    assert search.pick([holding, missing])[0] is holding
+    assert search.pick([missing, holding])[0] is holding
+
+
+def test_output_error_is_held_just_past_its_limit(tables, targets, committed, memo, monkeypatch):
+    limit = targets["spec"]["output_error"] - targets["margins"]["output_error"]
+    for error, holds in ((limit - 1e-6, True), (limit + 1e-6, False)):
+        monkeypatch.setattr(search.outputerror, "estimate", lambda here, coefficients: (error, {}))
+        found = search.assess(tables, targets, committed, memo, None, {})
+        print(f"output error {error * 1e3:.3f} mV against {limit * 1e3:g} mV: part {found.parts['output error']:+.5f}")
+        assert (found.parts["output error"] >= 0) is holds
+        assert found.feasible is holds
 
 
 def test_infeasible_ranking_puts_fewer_failed_constraints_first_in_either_order():

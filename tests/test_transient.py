@@ -13,8 +13,6 @@ import pytest
 from emmer import simulate
 from benchkit import NO_LOAD_OP, checked, kit_lines, read_columns, with_lines
 
-STEP_A = 9e-3
-CLOAD_F = 1e-9
 TAGS = {"1n": "", "100p": "_100pf"}
 MARK = re.compile(r"^load step: cload (\S+)\s*$", re.M)
 LOAD = "pwl(0 1m 20u 1m 21u 10m 120u 10m 121u 1m 220u 1m)"
@@ -147,16 +145,13 @@ def runs(root, tmp_path_factory):
     benches = root / "ldo" / "benches"
     loadstep = (benches / "loadstep.spice").read_text()
     startup = (benches / "startup.spice").read_text()
-    loop = (benches / "loop.spice").read_text()
 
     # Prepare every deck
     swapped = changed(changed(loadstep, LOAD, SWAPPED), BOTH_CAPS, "foreach cap 1n")
-    loop_point = changed(changed(loop, "foreach load 0 100u 1m 10m", "foreach load 10m"),
-                         "foreach cap 100p 1n", "foreach cap 1n")
     startup_from_zero = changed(startup, STARTUP_TRAN, STARTUP_TRAN + "let vout_start = v(out)[0]\n"
                                 "let vin_start = v(vin)[0]\nlet time_start = time[0]\n"
                                 "print vout_start vin_start time_start\n")
-    decks = {"loadstep": loadstep, "swapped": swapped, "second": SECOND, "loop": loop_point,
+    decks = {"loadstep": loadstep, "swapped": swapped, "second": SECOND,
              "startup": startup_from_zero, "startup_op": NO_LOAD_OP}
 
     # Start the runs, four at a time
@@ -208,20 +203,6 @@ def test_load_step_against_second_simulation(runs, steps):
     assert bench["overshoot_mv"] == pytest.approx(second["overshoot_mv"], rel=0.01)
     assert bench["settle_up_us"] == pytest.approx(second["settle_up_us"], abs=0.1)
     assert bench["settle_down_us"] == pytest.approx(second["settle_down_us"], abs=0.1)
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "C_L dV = I dt over 1 / (2 pi f_u), with f_u = 32.5 kHz from the loop bench at 10 mA and 1 nF, predicts "
-    "about 44 V where the bench gives 194 mV. f_u hardly moves with C_L, and the undershoot into 100 pF is "
-    "189 mV instead of ten times that into 1 nF, so the charge on C_L does not set the undershoot here"))
-def test_undershoot_against_charge_on_load(runs, steps):
-    ugf_hz = numbers(output(runs, "loop"), "ugf_hz", 1, "loop at 10 mA, 1 nF")[0]
-    response_s = 1 / (2 * math.pi * ugf_hz)
-    expected_mv = STEP_A * response_s / CLOAD_F * 1e3
-    found_mv = steps["1n"]["undershoot_mv"]
-    print(f"f_u {ugf_hz / 1e3:.1f} kHz, response {response_s * 1e6:.2f} us: C_L dV = I dt gives {expected_mv:.0f} mV, "
-          f"the bench {found_mv:.1f} mV")
-    assert found_mv == pytest.approx(expected_mv, rel=0.3)
 
 
 def test_swapped_edge_fails_undershoot(root, runs, steps):

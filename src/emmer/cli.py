@@ -71,6 +71,13 @@ def _op(args):
         print(f"wrote the table into {args.doc}, {flagged} devices differ from the sizing by more than 50 mV")
 
 
+def _crossings(args):
+    from emmer import crossings
+
+    crossings.crossings(args.netlist, args.out, args.workers, corners=args.corners, temperatures=args.temperatures,
+                        vins=args.vins)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="emmer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +115,14 @@ def main(argv=None):
     command.add_argument("--workers", type=int)
     command.add_argument("--doc", help="write the table into this document between its markers")
     command.set_defaults(handler=_op, cells=[], known=())
+    command = commands.add_parser("crossings", help="phase margin, K_1 and load-step peaks over the crossing grid")
+    command.add_argument("--netlist", default="ldo/ldo.spice")
+    command.add_argument("--out", default="build/crossings", help="report, tables and run folders")
+    command.add_argument("--workers", type=int, help="ngspice processes at once, the affinity count by default")
+    command.add_argument("--corners", nargs="+", help="a part of the grid, all of it by default")
+    command.add_argument("--temperatures", nargs="+", type=float)
+    command.add_argument("--vins", nargs="+", type=float)
+    command.set_defaults(handler=_crossings, cells=[], known=())
     args = parser.parse_args(argv)
     unknown = [cell for cell in args.cells if cell not in args.known]
     if unknown:

@@ -6,7 +6,10 @@ from emmer import devices
 from emmer.sizing import CORNERS, TEMPERATURES, dropout_point, mp_current_per_um, point
 
 CONSTRAINTS = ("follower_saturation", "shunt_saturation", "shunt_range", "input_pair_headroom", "source_headroom",
-               "ea_output_low", "mp_drive", "minimum_load", "no_load_balance")
+               "ea_output_low", "mp_drive", "minimum_load", "no_load_balance", "undershoot", "overshoot")
+
+# Held on the excursion model once ngspice has confirmed the compensation
+EXCURSIONS = ("undershoot", "overshoot")
 
 # The no-load balance is solved where Mp leaks most
 BALANCE_POINTS = (("fs", 125), ("ff", 125))

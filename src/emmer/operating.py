@@ -3,10 +3,15 @@
 import re
 from pathlib import Path
 
+import numpy as np
+from scipy import optimize
+
 from emmer import devices, simulate, sizing, table
 
 QUANTITIES = ("vds", "vgs", "vdsat", "vth", "id")
 DIFFERENCE_LIMIT = 0.05  # V, between ngspice and the prediction
+SHIFT_STEP = 0.005  # V, of the search for the loaded balance
+SHIFT_LIMIT = 0.1  # V, either side of VREF
 BEGIN = ".. begin emmer op"
 END = ".. end emmer op"
 
@@ -44,6 +49,40 @@ def region(values):
     return "saturation" if abs(values["vds"]) >= abs(values["vdsat"]) else "triode"
 
 
+def loaded_shift(here, load):
+    """VFB - VREF at which the pull-up holds the gap that Mp needs for the load and the sink.
+
+    The no-load balance of the sizing with the load added to the current of Mp, solved on both
+    sides of VREF, because a load can take the output below it.
+    """
+    def margin(shift):
+        i_d1, i_d2 = here.pair_currents(shift)
+        needed = here.mp_gap(here.sink(shift) + load, here.vin - here.vref - shift)
+        pull, _ = here.mirrored(i_d1)
+        return needed - here.pull_up_gap(i_d2, pull)
+
+    previous, before = None, None
+    for shift in np.arange(-SHIFT_LIMIT, SHIFT_LIMIT + 1e-9, SHIFT_STEP):
+        value = margin(shift)
+        if before is not None and before < 0.0 <= value:
+            return optimize.brentq(margin, previous, shift, xtol=1e-6)
+        previous, before = shift, value
+    raise ValueError(f"no balance within {SHIFT_LIMIT * 1e3:g} mV of VREF at {here.corner}, {here.temp} C, "
+                     f"VIN {here.vin:g} V, {load * 1e3:g} mA")
+
+
+def shunt_margins(here, load):
+    """VDS - VDsat of M4, M6 and M8 at the loaded balance, where M6 carries I_B + I_D2 and sets D4."""
+    i_b = here.bias["i_b"]
+    _, i_d2 = here.pair_currents(loaded_shift(here, load))
+    x2 = here.vref - here.stack()["vgs3"]
+    d4 = here.look("vgs", "M6", i_b + i_d2, x2)
+    vds4, vsd8 = d4 - x2, here.vin - d4
+    return {"M4": vds4 - here.look("vdsat", "M4", i_b, vds4, x2),
+            "M6": x2 - here.look("vdsat", "M6", i_b + i_d2, x2),
+            "M8": vsd8 - here.look("vdsat", "M8", i_b, vsd8)}
+
+
 def run(netlist="ldo/ldo.spice", device_table="ldo/devices.toml", targets_path="ldo/targets.toml", tables_path=None,
         folder="build/op", vin=1.2, load=1e-3, workers=None):
     """Operating points at every corner and temperature, and the sizing's prediction at each."""
@@ -67,7 +106,8 @@ def run(netlist="ldo/ldo.spice", device_table="ldo/devices.toml", targets_path="
             found = simulate.values(outputs[key], wanted, source=f"op {key}")
             measured = {name: {quantity: found[f"{probe(name, model)}[{quantity}]"] for quantity in QUANTITIES}
                         for name, model in names}
-            predicted = sizing.point(tables, targets, candidate, sized, corner, temp, vin).device_margins()
+            here = sizing.point(tables, targets, candidate, sized, corner, temp, vin)
+            predicted = {**here.device_margins(), **shunt_margins(here, load)}
             points[(corner, temp)] = (measured, predicted)
     return points
 

@@ -10,6 +10,9 @@ from emmer import devices
 BOLTZMANN_OVER_Q = 8.617333e-5
 SHIFT_STEP = 0.005
 SHIFT_LIMIT = 0.2
+CASCODE_VDS = 0.2  # V, a cascode in saturation
+CASCODE_VDS_MIN = 0.005  # V
+CASCODE_STEPS = 6
 
 
 class Point:
@@ -214,21 +217,81 @@ class Point:
         vds22 = self.triode_vds("M22", vgs16, pull_up)
         return vds22 + self.triode_vds("M21", self.vcn() - vds22, pull_up, vds22)
 
-    def ca_error(self):
-        """DC current that the first current amplifier leaves in N16: M29 against the B1 I_CA of M31."""
+    def ca_input(self):
+        """VSG and VSD of M26, the input of the first current amplifier, at I_CA.
+
+        M27 sits between the drain and the gate of M26, so its VSD is VSG26 - VSD26 and it runs in
+        triode at low currents. M26 then sits at less VSD than the saturated cascode would leave it.
+        """
         def compute():
-            i_ca = self.bias["i_ca"]
-            ca, _, saturated = self.load_gate("M26", "M27", i_ca)
-            return self.current("M29", self.vin - ca, saturated) - self.bias["b1"] * i_ca
-        return self._remember(("ca_error", self.bias["i_ca"], self.bias["b1"], self.sized["M26"], self.sized["M29"]),
-                              compute)
+            i_ca, vcp = self.bias["i_ca"], self.vcp()
+
+            def cascode_excess(vsd26):
+                vsg26 = self.look("vgs", "M26", i_ca, vsd26)
+                return self.current("M27", self.vin - vsd26 - vcp, vsg26 - vsd26, vsd26) - i_ca
+
+            vsd26 = self._falling_root(cascode_excess, "M27",
+                                       lambda vsd: self.look("vgs", "M26", i_ca, vsd) - vsd > CASCODE_VDS_MIN)
+            return self.look("vgs", "M26", i_ca, vsd26), vsd26
+        return self._remember(("ca_input", self.bias["i_ca"], self.sized["M26"], self.sized["M27"]), compute)
+
+    def ca_error(self, n16):
+        """DC current that the first current amplifier leaves in N16: M29 against the B1 I_CA of M31.
+
+        M29 sits at the VSD that its saturated cascode M30 leaves, with N16 at the drain of M30. The
+        memo holds N16 to 1 mV, which M30 sees only through its VDS.
+        """
+        n16 = round(n16, 3)
+
+        def compute():
+            vsg26, _ = self.ca_input()
+            vcp = self.vcp()
+
+            def mirror_excess(vsd29):
+                source = self.vin - vsd29
+                return self.current("M30", source - vcp, source - n16, vsd29) - self.current("M29", vsg26, vsd29)
+
+            vsd29 = self._falling_root(mirror_excess, "M30", lambda vsd: self.vin - vsd - max(vcp, n16) > 0.0)
+            return self.current("M29", vsg26, vsd29) - self.bias["b1"] * self.bias["i_ca"]
+        return self._remember(("ca_error", self.bias["i_ca"], self.bias["b1"], self.sized["M26"], self.sized["M27"],
+                               self.sized["M29"], self.sized["M30"], n16), compute)
+
+    def _falling_root(self, excess, name, allowed):
+        """VSD where the excess, positive at small VSD, first falls through zero, on a 5 mV grid."""
+        previous, before = None, None
+        for vsd in np.arange(0.005, self.vin, 0.005):
+            if not allowed(vsd):
+                break
+            value = excess(vsd)
+            if before is not None and before > 0.0 >= value:
+                return optimize.brentq(excess, previous, vsd, xtol=1e-6)
+            previous, before = vsd, value
+        raise devices.DeviceTableError(f"{name} {self.corner} {self.temp} C: no VSD of the first current amplifier "
+                                       f"carries I_CA at VIN {self.vin:g} V")
 
     def mirrored(self, i_d1):
-        """Pull-down current from I_D1 through M17 to M13 and M16 to M22."""
+        """Pull-down current from I_D1 through M17 to M13 and M16 to M22.
+
+        M16 and M22 sit at the VDS that their cascodes M15 and M21 leave below VCN, not at VGS, and
+        N16 takes the DC error of the first current amplifier on top of I_13.
+        """
         d1, _, saturated = self.load_gate("M17", "M9", i_d1)
         i_13 = self.current("M13", self.vin - d1, saturated)
-        vgs16 = self.diode("M16", i_13 + self.ca_error())
-        return self.current("M22", vgs16, 0.2), i_13
+        vcn = self.vcn()
+
+        # Iterate N16 and the source of M15 together
+        vds16, vgs16 = CASCODE_VDS, self.look("vgs", "M16", i_13, CASCODE_VDS)
+        for _ in range(CASCODE_STEPS):
+            i_16 = i_13 + self.ca_error(vgs16)
+            vgs16 = self.look("vgs", "M16", i_16, vds16)
+            vds16 = vcn - self.look("vgs", "M15", i_16, max(vgs16 - vds16, CASCODE_VDS_MIN), vds16)
+
+        # Iterate the source of M21
+        vds22 = vds16
+        for _ in range(CASCODE_STEPS):
+            pull = self.current("M22", vgs16, vds22)
+            vds22 = vcn - self.look("vgs", "M21", pull, self.vin - vds22, vds22)
+        return self.current("M22", vgs16, vds22), i_13
 
     def pull_up_gap(self, i_d2, current):
         """Least VIN - GATE at which M19 and its cascode M20 carry the current."""

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from emmer import compensation, constraints, devices, exact, mismatch, outputerror, search, smallsignal
+from emmer import compensation, constraints, devices, exact, excursion, mismatch, outputerror, search, smallsignal
 from emmer.sizing import SizingError, candidates, from_table, ldo_netlist, point, read_targets, render, size
 
 UNITS = {"mp_drive": ("", 1.0), "shunt_range": ("", 1.0), "minimum_load": ("uA", 1e6)}
@@ -72,6 +72,28 @@ def budget_lines(entry, limit):
 
 
 CONFIRMED = 6
+
+
+def excursion_verdicts(targets, steps):
+    """FAIL and UNMET lines of the excursions past their limit, the open items, and whether any fails.
+
+    An excursion past its limit is unmet where the targets name it out of reach, and fails the sizing
+    otherwise.
+    """
+    spec, margin = targets["spec"], targets["margins"]["excursion"]
+    lines, open_items = [], []
+    missed = [entry for entry in steps if entry.margin < 0]
+    failing = [entry for entry in missed if not constraints.excused(targets, entry)]
+    for name, entry in constraints.worst(missed).items():
+        count = sum(1 for item in missed if item.constraint == name)
+        figure = (f"{name} (predicted) {entry.value * 1e3:.1f} mV at {_where(entry)} against "
+                  f"{(spec[name] - margin) * 1e3:g} mV, over it at {count} points")
+        if any(item.constraint == name for item in failing):
+            lines.append(f"FAIL {figure}")
+        else:
+            lines.append(f"UNMET {figure}: out of reach, see targets")
+            open_items.append(f"{name} {entry.value * 1e3:.1f} mV predicted")
+    return lines, open_items, bool(failing)
 
 
 def confirm(targets, found, cache, workers):
@@ -162,8 +184,24 @@ def run(targets_path, tables_path=None, out=None, cache="build/smallsignal", wor
     lines.append(f"  least phase margin {found_caps['PM']:.1f} deg at {_caps_where(found_caps['PM_at'])}")
     caps = {"C_CA": found_caps["C_CA"], "C_SM": found_caps["C_SM"]}
 
+    # Load steps on the excursion model at every point, into the larger C_L
+    spec = targets["spec"]
+    found_design = excursion.design_of(tables, sized, candidate, caps)
+    predicted = excursion.predict(netlist, tables, found_design, constraints.every_point(targets),
+                                  Path(cache) / "excursion", max(spec["c_load"]), workers)
+    steps = excursion.margins(targets, predicted)
+    limit = {name: (spec[name] - targets["margins"]["excursion"]) * 1e3 for name in constraints.EXCURSIONS}
+    lines.append(f"  Excursion model, 1 to 10 mA and back in 1 us into {max(spec['c_load']) * 1e12:g} pF, C_X "
+                 f"{found_design.c_x * 1e12:.2f} pF:")
+    for name, entry in constraints.worst(steps).items():
+        count = sum(1 for item in steps if item.constraint == name and item.margin < 0)
+        lines.append(f"  {name:22s} {entry.value * 1e3:>19.1f} mV {entry.margin * 1e3:>+21.1f} mV   {_where(entry)}"
+                     f" (limit {limit[name]:g} mV), over the limit at {count} of {len(predicted)} points")
+
     # Output error from the kit's matching coefficients on the ngspice operating point
-    lines.append(f"  output error on the table estimate: 3 sigma {chosen.details['output_error'] * 1e3:.1f} mV at tt, 27 C")
+    held_error = targets["spec"]["output_error"] - targets["margins"]["output_error"]
+    lines.append(f"  output error on the table estimate: 3 sigma {chosen.details['output_error'] * 1e3:.1f} mV at tt, 27 C, "
+                 f"held at {held_error * 1e3:g} mV")
     error = mismatch.predict(netlist, Path(cache) / "mismatch")
     largest = sorted(error.contributors, key=lambda item: item.sigma, reverse=True)[:3]
     lines.append(f"  predicted output error at tt, 27 C, 1 mA: |mean| + 3 sigma {error.worst * 1e3:.1f} mV "
@@ -180,6 +218,13 @@ def run(targets_path, tables_path=None, out=None, cache="build/smallsignal", wor
     for entry in unmet:
         figure, _ = _figure(entry)
         lines.append(f"UNMET {entry.constraint} ({entry.item}) {figure} at {_where(entry)}: out of reach, see targets")
+
+    verdicts, unmet_steps, failing = excursion_verdicts(targets, steps)
+    lines += verdicts
+    open_items += unmet_steps
+    if failing:
+        lines.append("emmer size FAIL: nothing written")
+        return "\n".join(lines), False
     if out:
         Path(out).write_text(render(targets, candidate, sized, caps, targets_path))
         lines.append(f"wrote {out}")

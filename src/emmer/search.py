@@ -6,9 +6,8 @@ from emmer import constraints, devices, exact, outputerror
 from emmer.sizing import SizingError, point, size
 
 
-# Scored, not held: the output error until the excursion model sizes the first current amplifier for it, and
-# the compensation on the table estimate, which ngspice confirms for the chosen candidate
-SCORED_ONLY = ("output error", "C_CA + C_SM")
+# Scored, not held: the compensation on the table estimate, which ngspice confirms for the chosen candidate
+SCORED_ONLY = ("C_CA + C_SM",)
 
 
 @dataclass
@@ -62,10 +61,11 @@ def assess(tables, targets, candidate, memo, signal, coefficients):
         found.parts["no-load balance"] = worst_balance.margin
         found.details["balance"] = worst_balance
 
-    # Output error at tt, 27 C against the limit
+    # Output error at tt, 27 C against the limit less its margin
     typical = point(tables, targets, candidate, found.sized, "tt", 27, min(targets["spec"]["vin"]), memo)
     error, terms = outputerror.estimate(typical, coefficients)
-    found.parts["output error"] = (targets["spec"]["output_error"] - error) / targets["spec"]["output_error"]
+    limit = targets["spec"]["output_error"] - targets["margins"]["output_error"]
+    found.parts["output error"] = (limit - error) / limit
     found.details["output_error"] = error
 
     # Compensation on the exact model with small-signal parameters from the tables

@@ -24,6 +24,8 @@ SCHEMA = {
         "iq": Field("A"),
         "vout_noload": Field("V"),
         "output_error": Field("V"),
+        "undershoot": Field("V"),
+        "overshoot": Field("V"),
     },
     "margins": {
         "follower_saturation": Field("V", inclusive=True),
@@ -35,6 +37,8 @@ SCHEMA = {
         "mp_drive": Field("", least=1.0, inclusive=True),
         "vout_noload": Field("V", inclusive=True),
         "quiescent_current": Field("A", inclusive=True),
+        "excursion": Field("V", inclusive=True),
+        "output_error": Field("V", inclusive=True),
     },
     "bias": {
         "i_bias": Field("A"),
