@@ -1,5 +1,7 @@
 """Load-step excursion of the regulator"""
 
+import multiprocessing
+import os
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -23,9 +25,6 @@ STEP = 5e-9
 VD_FIRST, VD_LAST, VD_STEP = -0.5, 0.5, 0.005
 GATE_POINTS = 31
 CA_SPAN, CA_STEP = 1.0, 0.01
-
-# The least finger of M21 and M22 below which the pull-down is taken as saturated, relative to its largest value
-SATURATED = 0.98
 
 
 class ExcursionError(ValueError):
@@ -392,9 +391,6 @@ def _point(point):
 
 def predict(netlist_path, tables, found, points, folder, c_load, workers=None, vref=1.0, i_bias=1e-6):
     """{(corner, temp, vin): (undershoot, overshoot)} in V at every point, signed as the bench signs them."""
-    import multiprocessing
-    import os
-
     workers = max(1, min(workers or len(os.sched_getaffinity(0)), len(points)))
     _JOB.update(surfaces=surfaces(netlist_path, points, folder, workers, vref, i_bias), tables=tables,
                 design=found, c_load=c_load)
