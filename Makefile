@@ -8,8 +8,8 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 BIN := $(VENV)/bin
-CELLS := ldo_pass ldo_cmim ldo
-LAID_OUT := ldo_pass ldo_cmim
+CELLS := ldo_pass ldo_cmim ldo_ea ldo_b2 ldo_b1 ldo_bias ldo
+LAID_OUT := ldo_pass ldo_cmim ldo_ea ldo_b2 ldo_b1 ldo_bias
 TABLE := ldo/devices.toml
 STAMP := $(VENV)/.installed
 SAMPLES ?= 300
@@ -18,7 +18,7 @@ CROSSINGS_WORKERS ?= 4
 TABLES := build/tables/sky130_lvt.npz
 SIZED := build/sizing/devices.toml
 
-.PHONY: all build netlist layout tables size size-commit op signoff test netlist-commit model paper check-model mc crossings clean
+.PHONY: all build netlist layout layout-rules tables size size-commit op signoff test netlist-commit model paper check-model mc crossings clean
 
 all: signoff
 
@@ -36,6 +36,10 @@ netlist: $(STAMP)
 
 layout: $(STAMP)
 	$(BIN)/emmer layout --table $(TABLE) --out build/gds $(LAID_OUT)
+
+# Centroids, dummies, guard rings and pass-device straps, which DRC and LVS do not check
+layout-rules: layout
+	$(BIN)/python -m emmer.layout.rules --table $(TABLE) --gds build/gds
 
 tables: $(TABLES)
 
@@ -55,7 +59,7 @@ size-commit: $(TABLES)
 op: $(TABLES)
 	$(BIN)/emmer op --doc doc/design.rst
 
-signoff: build
+signoff: build layout-rules
 	signoff run signoff/ldo.toml
 
 test: $(STAMP) $(TABLES)

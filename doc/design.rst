@@ -9,10 +9,12 @@ nfet_01v8_lvt and pfet_01v8_lvt devices. It takes 1.2 V to 1.5 V in and gives
 netlist and layout is generated from that table.
 
 The whole regulator exists as a schematic sized by ``emmer size`` and checked
-by the dc bench at every corner. Two of its cells are laid out so far: the
-pass device ``ldo_pass`` and one compensation capacitor ``ldo_cmim`` (C_SM).
-The error amplifier, the current amplifiers and the bias are not laid out
-yet.
+by the dc bench at every corner. Six of its cells are laid out: the pass
+device ``ldo_pass``, one compensation capacitor ``ldo_cmim`` (C_SM), the
+error amplifier's input stage ``ldo_ea``, the B2 mirrors ``ldo_b2``, the first
+current amplifier ``ldo_b1`` and the bias ``ldo_bias`` (Analog core layout).
+C_CA and the top cell that joins them are not laid out yet, so every bench
+still runs on the schematic.
 
 Regulator
 ---------
@@ -1895,7 +1897,13 @@ metal in the top cell.
      - Strap widths and cut counts from the current-density limits of the
        kit's technology LEF
    * - ``cells.py``
-     - The generators of ``ldo_pass`` and ``ldo_cmim``
+     - The generators of ``ldo_pass`` and ``ldo_cmim``, and the table of
+       every cell's generator
+   * - ``analog.py``
+     - The generator of the four blocks of the analog core, with their
+       device groups
+   * - ``rules.py``
+     - The layout rule script (Analog core layout)
 
 The routing grids are uniform by default, with the tracks below. A via pad
 on one track leaves the rule spacing to a wire on the next.
@@ -2145,3 +2153,196 @@ and L of the MIM device, and simulates the extracted netlist in ngspice at tt
 26087.8 fF, equal to the hand calculation of 26019.4 fF of area, 68.4 fF of
 perimeter and 0.045 fF of corners, and the whole netlist 26464.3 fF, which is
 the device with 376.5 fF of wiring (``pytest -s tests/test_cmim.py``).
+
+Analog core layout
+------------------
+
+The error amplifier, the B2 mirrors, the first current amplifier and the bias
+are four blocks, each drawn by ``emmer.layout.analog.block`` from the device
+table alone. Each block has a schematic of its own (``ldo/ldo_ea.spice`` and
+so on), which ``emmer netlist`` writes from the same table and the same device
+lines as ``ldo/ldo.spice``. The top netlist stays flat until the top cell is
+laid out.
+
+.. list-table:: Blocks of the analog core
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Ports
+   * - ``ldo_ea``
+     - M1 to M8
+     - VIN VSS VREF VFB PB D1 D2 D4
+   * - ``ldo_b2``
+     - M9, M10, M13 to M22
+     - VIN VSS VCP VCN D1 D2 N16 GATE
+   * - ``ldo_b1``
+     - M26 to M31, M35, M36
+     - VIN VSS VCP VCN IBIAS CA N16
+   * - ``ldo_bias``
+     - M11, M12, M23 to M25, M32 to M34
+     - VIN VSS IBIAS PB VCN VCP D4 VOUT
+
+The devices of a block are placed in groups, listed in ``analog.GROUPS``. A
+matched group shares one unit finger (model, W and L), and its fingers are
+interleaved so that every device has its centroid at the centre of the group.
+A group of one row is a pattern followed by its mirror image; a group of two
+rows has the second row turned by 180 degrees. Where a device of a matched
+group has an odd number of fingers, every unit of the group is drawn as two
+fingers of half its width. Every row of a matched group ends in a dummy finger
+at both sides, of the units' W and L, with its gate, source and drain on the
+body rail.
+
+.. list-table:: Matched groups
+   :header-rows: 1
+
+   * - Cell
+     - Group
+     - Devices
+     - Rows
+     - Finger W/L (um)
+   * - ``ldo_ea``
+     - pair
+     - M1, M2, M3, M4 (cross-quad)
+     - 2
+     - 2.5/1
+   * - ``ldo_ea``
+     - shunts
+     - M5, M6
+     - 1
+     - 0.5/8
+   * - ``ldo_ea``
+     - loads
+     - M7, M8
+     - 1
+     - 5/2
+   * - ``ldo_b2``
+     - b2_mirror, b2_cascode
+     - M16, M22 and M15, M21
+     - 1 each
+     - 2.5/2 and 2.5/1
+   * - ``ldo_b2``
+     - mirror_d1, cascode_d1
+     - M17, M13 and M9, M14
+     - 2 each
+     - 10/1
+   * - ``ldo_b2``
+     - mirror_d2, cascode_d2
+     - M18, M19 and M10, M20
+     - 2 each
+     - 10/1
+   * - ``ldo_b1``
+     - b1_sink, b1_sink_cascode
+     - M28, M31 and M35, M36
+     - 1 each
+     - 5/8 and 5/1
+   * - ``ldo_b1``
+     - b1_cascode, b1_mirror
+     - M27, M30 and M26, M29
+     - 1 each
+     - 5/1 and 1/2
+   * - ``ldo_bias``
+     - nbias
+     - M23, M24
+     - 1
+     - 5/8
+
+The other devices of ``ldo_bias`` (M11, M12, M25, M32 to M34) are single
+rows with a dummy at each end, and are not in common centroid.
+
+Every finger is an island of its own on the row's placement grid, at a pitch
+of L + 0.9 um, with one implant drawn over the whole row. The gate is
+contacted at the top of the finger. Gate, source and drain rise on met1
+columns to met2 tracks in a channel above the row, one track a net with the
+body rail nearest the fingers. Nets that leave the row, and every port, go on
+met3 spines at the right of the block, and the ports are pinned on the
+spines. A tap strip runs under every row and joins the ring at its left side.
+
+The NMOS rows come first, then the PMOS rows in one n-well. An n-tap ring on
+VIN surrounds the PMOS rows inside the n-well, and a p-tap ring on VSS
+surrounds the whole block. The figures below are from ``signoff run
+signoff/ldo.toml --only drc,lvs,pex`` on the committed table, where all six
+laid-out cells were clean in DRC (KLayout deck and Magic), LVS and PEX.
+
+.. list-table:: Size of the blocks (signoff run --only drc,lvs,pex)
+   :header-rows: 1
+
+   * - Cell
+     - Rows
+     - Fingers with dummies
+     - Area (um2)
+     - Wiring (fF)
+   * - ``ldo_ea``
+     - 4
+     - 40
+     - 2451.2
+     - 313.2
+   * - ``ldo_b2``
+     - 10
+     - 124
+     - 5793.4
+     - 1034.3
+   * - ``ldo_b1``
+     - 4
+     - 58
+     - 4608.1
+     - 567.4
+   * - ``ldo_bias``
+     - 7
+     - 37
+     - 6468.8
+     - 605.8
+
+Note that the halved fingers (0.5 um for M5 and M6, 2.5 um for the pair and
+for M15, M16, M21 and M22) can fall in other model bins than the fingers of
+the schematic. LVS merges the parallel fingers and compares the summed width,
+so the two netlists agree, but the extracted block is not expected to
+simulate exactly like the schematic. No bench runs on the extracted blocks
+yet.
+
+Layout rule script
+~~~~~~~~~~~~~~~~~~
+
+``make layout-rules`` runs ``python -m emmer.layout.rules`` on the GDS of the
+four blocks and of ``ldo_pass``. It prints one PASS or FAIL line a rule and
+cell, and exits with 1 on any failure or on a GDS or cell that it cannot
+read. CI runs it after the build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Cells
+     - Passes when
+   * - label
+     - blocks
+     - every gate (poly over diffusion) holds exactly one unit label on
+       text 83/44, the device name or DUMMY
+   * - size
+     - blocks
+     - the summed W of each device is the table's W times its fingers, within
+       1 nm a gate, every L is the table's, and a matched group has one W/L
+   * - centroid
+     - blocks
+     - the centroids of every two devices of a matched group differ by less
+       than one 5 nm grid step in x and in y
+   * - dummies
+     - blocks
+     - the nearest gate beyond each end of every row of a matched group is a
+       dummy of the units' W and L
+   * - ring
+     - blocks
+     - a p-tap polygon with a hole holds every gate and is joined up to met4
+       to the VSS port label only, and an n-tap ring inside the n-well holds
+       every gate in the n-well and is joined to VIN only
+   * - strap
+     - ``ldo_pass``
+     - every met2 strap is as wide as its share of 10 mA needs at 125 C, the
+       share being 10 mA over the straps of its net, and the met3 and met4
+       buses of VIN and VOUT are as wide as 10 mA needs
+
+The rule script trusts the unit labels that the generator places: a finger
+wired to the wrong net under a correct label is caught by LVS, not by the
+script. The planted faults ``no_guard_ring``, ``pair_not_centroid``,
+``no_dummies`` and ``narrow_pass_strap`` in ``tests/faults`` are each applied
+by signoff to a copy, rebuilt, and must make the rule script fail.

@@ -5,8 +5,8 @@ import sys
 
 from emmer import netlist, table
 
-CELLS = ("ldo_pass", "ldo_cmim", "ldo")
-LAID_OUT = ("ldo_pass", "ldo_cmim")
+CELLS = ("ldo_pass", "ldo_cmim", "ldo_ea", "ldo_b2", "ldo_b1", "ldo_bias", "ldo")
+LAID_OUT = ("ldo_pass", "ldo_cmim", "ldo_ea", "ldo_b2", "ldo_b1", "ldo_bias")
 
 
 def _netlist(args):

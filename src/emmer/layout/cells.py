@@ -3,7 +3,7 @@
 from laygo2.object.database import Design
 
 from emmer import table as devices
-from emmer.layout import gds, grids, straps
+from emmer.layout import analog, gds, grids, straps
 from emmer.layout.shapes import Shapes, cut_array
 from emmer.layout.tech import RULES, VIAS, snap
 from emmer.layout.templates import TEMPLATES, mim_plate, mos_geometry, mos_row, tap_ring, tap_strip, via_stack
@@ -28,31 +28,12 @@ def _width_nm(layer, current_ma, temp_c):
     return 2 * snap(straps.min_width_um(layer, current_ma, temp_c) * 500)
 
 
-def pass_device(table, temp_c=125.0):
-    """Design of the pass device ldo_pass, and a summary of its straps."""
-    spec = table["pass"]
+def _pass_rows(design, shapes, spec, per_row, bus_width):
+    """Finger rows of the pass device with their met1 buses, taps, gate strap, ring and well."""
     kind = spec["model"]
     l_nm = int(round(spec["l_um"] * 1000))
     finger_nm = int(round(spec["finger_w_um"] * 1000))
     rows = int(spec["rows"])
-    fingers = devices.pass_fingers(table)
-    if fingers % rows:
-        raise ValueError(f"{fingers} fingers do not fill {rows} rows")
-    per_row = fingers // rows
-    if per_row % 2 or rows % 2:
-        raise ValueError("rows and fingers a row must be even, so source ends every row and the top bus is a drain bus")
-    current = float(spec["i_max_ma"])
-    pairs = int(spec.get("strap_pairs", 4))
-
-    # strap and bus widths from the current they carry
-    row_current = current / rows
-    bus_current = 2 * row_current / pairs
-    bus_width = max(_width_nm("met1", bus_current, temp_c), 1000)
-    strap_width = max(_width_nm("met2", current / pairs, temp_c), 1000)
-    main_bus = max(_width_nm("met3", current, temp_c), _width_nm("met4", current, temp_c))
-
-    design = Design(name="ldo_pass", libname="emmer")
-    shapes = Shapes()
     geometry = mos_geometry(l_nm)
     row_length = 2 * geometry["end"] + per_row * l_nm + (per_row - 1) * geometry["inner"]
 
@@ -119,6 +100,17 @@ def pass_device(table, temp_c=125.0):
     # widen the top side of the ring where the source straps land on it
     side = ring_metal[1]
     ring_landing = shapes.add("met1", side[0], side[1] - 100, side[2], side[3] + 100)
+    return {
+        "row_length": row_length, "bus_x0": bus_x0, "bus_x1": bus_x1, "buses": buses,
+        "cell_top": cell_top, "outer": outer, "ring_landing": ring_landing,
+    }
+
+
+def _pass_straps(design, shapes, frame, widths, current, bus_current, pairs, temp_c):
+    """Met2 straps and met3 and met4 buses of the pass device, with their via arrays and current checks."""
+    bus_x0, bus_x1 = frame["bus_x0"], frame["bus_x1"]
+    buses, outer, ring_landing = frame["buses"], frame["outer"], frame["ring_landing"]
+    bus_width, strap_width, main_bus = widths["met1"], widths["met2"], widths["main"]
 
     # strap tracks, alternating source and drain, as wide as the row allows
     span = bus_x1 - bus_x0
@@ -176,16 +168,14 @@ def pass_device(table, temp_c=125.0):
     design.route(grid=grid23, mn=[[0, vin_j], [last, vin_j]])
     design.route(grid=grid23, mn=[[0, vout_j], [last, vout_j]])
 
-    # met4 buses over the met3 buses, with the ports
+    # met4 buses over the met3 buses
+    main_buses = {}
     for net, centre in (("VIN", vin_centre), ("VOUT", vout_centre)):
         x0, x1 = centres[0] - width // 2, centres[-1] + width // 2
         box = (x0, centre - main_bus // 2, x1, centre + main_bus // 2)
         shapes.add("met4", *box)
         report["via3"].append(cut_array(shapes, "via3", *box))
-        shapes.pin(net, "met4", box)
-    gate_pad = (GATE_STRAP[0], cell_top // 2 - 1000, GATE_STRAP[1], cell_top // 2 + 1000)
-    via_stack(shapes, "met1", "met4", *gate_pad)
-    shapes.pin("GATE", "met4", gate_pad)
+        main_buses[net] = box
 
     # check every strap and cut array against its current
     straps.check_width("met1", _um(bus_width), bus_current, temp_c)
@@ -195,11 +185,56 @@ def pass_device(table, temp_c=125.0):
     straps.check_cuts("via", min(report["via"]), bus_current, temp_c)
     straps.check_cuts("via2", min(report["via2"]), current / pairs, temp_c)
     straps.check_cuts("via3", min(report["via3"]), current, temp_c)
+    return {"width": width, "report": report, "main_buses": main_buses}
+
+
+def _pass_pins(shapes, frame, routing):
+    """Ports of the pass device: VIN and VOUT on the met4 buses, GATE on a pad over the gate strap."""
+    for net, box in routing["main_buses"].items():
+        shapes.pin(net, "met4", box)
+
+    # gate pad stacked up to met4
+    cell_top = frame["cell_top"]
+    gate_pad = (GATE_STRAP[0], cell_top // 2 - 1000, GATE_STRAP[1], cell_top // 2 + 1000)
+    via_stack(shapes, "met1", "met4", *gate_pad)
+    shapes.pin("GATE", "met4", gate_pad)
+
+
+def pass_device(table, temp_c=125.0):
+    """Design of the pass device ldo_pass, and a summary of its straps."""
+    spec = table["pass"]
+    rows = int(spec["rows"])
+    fingers = devices.pass_fingers(table)
+    if fingers % rows:
+        raise ValueError(f"{fingers} fingers do not fill {rows} rows")
+    per_row = fingers // rows
+    if per_row % 2 or rows % 2:
+        raise ValueError("rows and fingers a row must be even, so source ends every row and the top bus is a drain bus")
+    current = float(spec["i_max_ma"])
+    pairs = int(spec.get("strap_pairs", 4))
+
+    # strap and bus widths from the current they carry
+    row_current = current / rows
+    bus_current = 2 * row_current / pairs
+    widths = {
+        "met1": max(_width_nm("met1", bus_current, temp_c), 1000),
+        "met2": max(_width_nm("met2", current / pairs, temp_c), 1000),
+        "main": max(_width_nm("met3", current, temp_c), _width_nm("met4", current, temp_c)),
+    }
+
+    # rows, straps and ports in turn
+    design = Design(name="ldo_pass", libname="emmer")
+    shapes = Shapes()
+    frame = _pass_rows(design, shapes, spec, per_row, widths["met1"])
+    routing = _pass_straps(design, shapes, frame, widths, current, bus_current, pairs, temp_c)
+    _pass_pins(shapes, frame, routing)
 
     design.append(shapes.virtual_instance("wiring", cellname="ldo_pass_wiring"))
+    report = routing["report"]
     summary = {
-        "fingers": fingers, "rows": rows, "row_length_um": _um(row_length),
-        "met1_bus_um": _um(bus_width), "met2_strap_um": _um(width), "main_bus_um": _um(main_bus),
+        "fingers": fingers, "rows": rows, "row_length_um": _um(frame["row_length"]),
+        "met1_bus_um": _um(widths["met1"]), "met2_strap_um": _um(routing["width"]),
+        "main_bus_um": _um(widths["main"]),
         "min_via": min(report["via"]), "min_via2": min(report["via2"]), "min_via3": min(report["via3"]),
     }
     return design, summary
@@ -221,6 +256,7 @@ def mim_capacitor(table):
 
 
 GENERATORS = {"ldo_pass": pass_device, "ldo_cmim": mim_capacitor}
+GENERATORS.update({cell: lambda table, cell=cell: analog.block(cell, table) for cell in analog.GROUPS})
 
 
 def build(cell, table, path):

@@ -33,6 +33,9 @@ def _layer(layout, cache, name, purpose):
 def _flatten(obj, offset, matrix, emit):
     if isinstance(obj, physical.Rect):
         emit("rect", obj.layer[0], obj.layer[1], _rect_box(obj, offset, matrix), None)
+    elif isinstance(obj, physical.Text):
+        point = offset + np.asarray(obj.xy, dtype=float).reshape(-1, 2)[0] @ matrix.T
+        emit("text", obj.layer[0], obj.layer[1], point, obj.text)
     elif isinstance(obj, physical.Pin):
         emit("pin", obj.layer[0], "pin", _rect_box(obj, offset, matrix), obj.netname)
     elif isinstance(obj, physical.VirtualInstance):
@@ -42,7 +45,7 @@ def _flatten(obj, offset, matrix, emit):
             shift = np.asarray(obj.xy) + np.array([i, j]) * np.asarray(obj.pitch)
             for element in obj.native_elements.values():
                 _flatten(element, offset + shift @ matrix.T, matrix @ inner, emit)
-    elif isinstance(obj, (physical.Instance, physical.Text, physical.Path)):
+    elif isinstance(obj, (physical.Instance, physical.Path)):
         raise TypeError(f"{type(obj).__name__} {obj.name} cannot be written flat")
 
 
@@ -55,6 +58,10 @@ def write(design, path, cellname):
     regions = {}
 
     def emit(kind, name, purpose, box, net):
+        if kind == "text":
+            point = kdb.Point(int(round(box[0])), int(round(box[1])))
+            top.shapes(_layer(layout, cache, name, purpose)).insert(kdb.Text(net, kdb.Trans(point)))
+            return
         if kind == "rect":
             regions.setdefault((name, purpose), kdb.Region()).insert(box)
             return

@@ -1,7 +1,7 @@
 """Rectangle collector and cut arrays"""
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 
 from emmer.layout.tech import LAYERS, VIAS, GRID_NM, snap
 
@@ -12,6 +12,7 @@ class Shapes:
     def __init__(self):
         self.rects = []
         self.pins = {}
+        self.texts = []
 
     def add(self, layer, x0, y0, x1, y1, purpose="drawing"):
         if (layer, purpose) not in LAYERS:
@@ -30,11 +31,19 @@ class Shapes:
         """A port: pin shape and label on metal, in the top cell."""
         self.pins.setdefault(net, []).append((layer, box))
 
+    def label(self, text, layer, x, y, purpose="drawing"):
+        """A text with no pin, such as a device name on the text layer."""
+        if (layer, purpose) not in LAYERS:
+            raise KeyError(f"unknown layer {layer}/{purpose}")
+        self.texts.append((layer, purpose, int(x), int(y), text))
+
     def extend(self, other, dx=0, dy=0, mirror_y=False):
         for layer, purpose, x0, y0, x1, y1 in other.rects:
             if mirror_y:
                 y0, y1 = -y1, -y0
             self.rects.append((layer, purpose, x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        for layer, purpose, x, y, text in other.texts:
+            self.texts.append((layer, purpose, x + dx, (-y if mirror_y else y) + dy, text))
 
     def bbox(self, layers=None):
         boxes = [r[2:] for r in self.rects if layers is None or r[0] in layers]
@@ -53,6 +62,8 @@ class Shapes:
                 key = net if index == 0 else f"{net}_{index}"
                 pins[key] = Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net)
                 elements[f"pin_{key}"] = pins[key]
+        for index, (layer, purpose, x, y, text) in enumerate(self.texts):
+            elements[f"t{index}"] = Text(xy=[x, y], layer=[layer, purpose], text=text)
         box = self.bbox() or (0, 0, 0, 0)
         return VirtualInstance(
             name=name,

@@ -40,6 +40,7 @@ LAYERS = {
     ("psdm", "drawing"): (94, 20),
     ("npc", "drawing"): (95, 20),
     ("lvtn", "drawing"): (125, 44),
+    ("text", "drawing"): (83, 44),
     ("prboundary", "drawing"): (235, 4),
 }
 
