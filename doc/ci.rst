@@ -5,8 +5,8 @@ CI
 Debian packages that it uses (make, patch, git, python3-venv, python3-pip) when
 they are missing, checks that Magic, Netgen, KLayout, ngspice, ``signoff`` and
 the sky130A kit are present, creates the virtual environment, runs
-``make test``, builds every netlist and layout from source, prints
-``signoff/pending`` and ``tests/misses``, and runs
+``make test``, builds every netlist and layout from source, runs the layout
+rule script, prints ``signoff/pending`` and ``tests/misses``, and runs
 ``signoff run signoff/ldo.toml`` whole. It fails when any stage fails,
 ``signoff`` included. Every stage prints its time, and the run ends with a
 table of them.
@@ -16,25 +16,27 @@ Stage times
 
 The run below was made on this machine (8 cores, 24 GiB) from a fresh clone
 of main beside ``../shared``, with ``CI=true taskset -c 0,1 bash .ci/run``, at
-the commit "First current amplifier: two unit fingers of M26 and a 5/8 um M28,
-I_CA 0.5 uA from the search; output_error met on the schematic; openloop fit
-over wider bands". The Debian packages were already installed, so the apt
-stage only checked them. The pip downloads are part of the venv stage,
-because the empty ``HOME`` leaves pip without a cache.
+the commit "Analog core layout: ldo_ea, ldo_b2, ldo_b1 and ldo_bias in common
+centroid ...". The Debian packages were already installed, so the apt stage
+only checked them. The pip downloads are part of the venv stage, because the
+empty ``HOME`` leaves pip without a cache. A study of the extracted blocks
+ran on the other six cores at the same time.
 
 The test stage first builds the transistor tables (``make tables``, about
-200 s on two cores), then runs pytest (774 tests and 16 expected failures,
-766 s). pytest holds ``emmer check-model`` on five cases, the full search of
+200 s on two cores), then runs pytest (1019 tests and 16 expected failures,
+618 s). pytest holds ``emmer check-model`` on five cases, the full search of
 ``emmer size`` once (the committed device table must be what it writes) and
 narrowed copies of it many times, the ngspice confirmations of the
-compensation, ``emmer op`` once, one run of each bench, the single-device
-mismatch checks and a 40-sample run of the offset bench. The build stage runs
-``make size`` again, warm, from the operating points that the test left in
-``build/smallsignal``. The signoff stage runs the dc, loop, loadstep, startup
-and ea_drive benches 30 times each (five corners, three temperatures, two
-input voltages), the openloop and psrr benches 15 times, the caps command
-5 times and the offset bench over 40 mismatch samples on the schematic,
-besides DRC, LVS and extraction of the two cells.
+compensation, the excursion model against the loadstep bench, ``emmer op``
+once, one run of each bench, the single-device mismatch checks, a 40-sample
+run of the offset bench, and the layout rule script on the generated cells and
+on synthetic ones. The build stage runs ``make size`` again, warm, and draws
+the six layout cells. The rules stage runs the layout rule script. The
+signoff stage runs the dc, loop, loadstep, startup and ea_drive benches
+30 times each (five corners, three temperatures, two input voltages), the
+openloop and psrr benches 15 times, the caps command 5 times and the offset
+bench over 40 mismatch samples on the schematic, besides DRC, LVS and
+extraction of the six cells and the four planted layout faults.
 
 .. list-table::
    :header-rows: 1
@@ -46,20 +48,30 @@ besides DRC, LVS and extraction of the two cells.
    * - tools
      - 0
    * - venv
-     - 29
+     - 19
    * - test
-     - 1067
+     - 799
    * - build
-     - 122
+     - 200
+   * - rules
+     - 10
    * - pending, misses
      - 0
    * - signoff
-     - 597
+     - 685
    * - Whole run
-     - 1815
+     - 1713
 
-The run before this one, at the commit that introduced the search, took
-2332 s, because one test of the compensation ran the full search with its
+The clean-clone run of the commit before it ("excursion: drop an unused
+constant, imports at the top") took 1394 s: 824 s of test (923 tests and
+16 expected failures, pytest 598 s), 180 s of build and 360 s of signoff.
+In the run above the spec check alone took 635 s and the new cells' DRC,
+LVS, extraction and faults about 110 s. Both runs shared the machine with
+other work on the other six cores, which was not the same in the two, so the
+signoff stages differ by more than the new checks explain.
+
+An earlier run, at the commit that introduced the search, took 2332 s,
+because one test of the compensation ran the full search with its
 confirmations on an empty cache. The whole run took 755 s on two cores before
 the search and the ea_drive bench existed.
 
@@ -67,7 +79,8 @@ Budget
 ------
 
 The whole run must end within 60 minutes on two cores. Today it takes about
-30 minutes, half of it pytest and a third of it signoff. The planted faults of
+29 minutes, a little under half of it in the test stage and about 40 percent
+in signoff. The planted faults of
 the plan add about 85 bench runs, which at the signoff stage's cost of about
 2.7 s a run on two cores (225 runs in 597 s) would add about 4 minutes. Later
 issues record their own times in this table.
