@@ -12,7 +12,7 @@ import pytest
 from emmer.layout import cells, rules, straps
 from emmer.layout.tech import GRID_NM, LAYERS
 
-REAL_CELLS = rules.BLOCKS + (rules.PASS_CELL,)
+REAL_CELLS = rules.CELLS
 
 # Synthetic gates and rings, in nm
 GATE_W = 1000

@@ -1,5 +1,8 @@
 """Blocks of the regulator's analog core"""
 
+# Unit label of a dummy finger in the block layouts
+DUMMY = "DUMMY"
+
 # Drain, gate and source of every device; the body is VSS for nfet and VIN for pfet
 NETS = {
     "M1": ("D1", "VREF", "X1"),

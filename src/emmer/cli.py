@@ -3,10 +3,10 @@
 import argparse
 import sys
 
-from emmer import netlist, table
+from emmer import blocks, netlist, table
 
-CELLS = ("ldo_pass", "ldo_cmim", "ldo_ea", "ldo_b2", "ldo_b1", "ldo_bias", "ldo")
-LAID_OUT = ("ldo_pass", "ldo_cmim", "ldo_ea", "ldo_b2", "ldo_b1", "ldo_bias")
+LAID_OUT = ("ldo_pass", "ldo_cmim", *blocks.BLOCKS)
+CELLS = LAID_OUT + ("ldo",)
 
 
 def _netlist(args):

@@ -59,7 +59,6 @@ SPINE_PITCH = 800
 SPINE_WIDTH = 400
 SPINE_LEAST = 700        # met3 area of a one-track spine
 VIA_REACH = 185          # wire end beyond a via centre
-DUMMY = "DUMMY"
 
 
 def unit_fingers(group, table):
@@ -131,20 +130,24 @@ def _slot_nets(slot, model):
     return gate, source, drain
 
 
+def _cut(shapes, via, x, y):
+    """One cut of a via layer centred on a point."""
+    half = VIAS[via]["size"] // 2
+    shapes.add(via, x - half, y - half, x + half, y + half)
+
+
 def _column(shapes, x, y_bottom, y_track):
     """A met1 column from a terminal up to its track, with the via onto the track."""
     half = COLUMN_WIDTH // 2
     shapes.add("met1", x - half, y_bottom, x + half, y_track + VIA_REACH - 25)
-    size = VIAS["via"]["size"]
-    shapes.add("via", x - size // 2, y_track - size // 2, x + size // 2, y_track + size // 2)
+    _cut(shapes, "via", x, y_track)
 
 
 def _landing(shapes, x, y):
     """Met1 pad and via onto a track over a ring side."""
     pad = VIAS["via"]["size"] // 2 + VIAS["via"]["enclose_below"][1]
     shapes.add("met1", x - pad, y - pad, x + pad, y + pad)
-    size = VIAS["via"]["size"]
-    shapes.add("via", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    _cut(shapes, "via", x, y)
 
 
 def place_rows(design, shapes, rows):
@@ -185,7 +188,7 @@ def place_rows(design, shapes, rows):
             instance = TEMPLATES[row["model"]].generate(name=f"r{index}f{k}", params=params)
             design.place(inst=instance, grid=grid, mn=[k, 0])
             gate_x = x + end + l_nm // 2
-            shapes.label(slot or DUMMY, "text", gate_x, y + w_nm // 2)
+            shapes.label(slot or blocks.DUMMY, "text", gate_x, y + w_nm // 2)
             gate, source, drain = _slot_nets(slot, row["model"])
             shapes.add("mcon", gate_x - mcon // 2, y + gate_li[1], gate_x + mcon // 2, y + gate_li[3])
             _column(shapes, gate_x, y + gate_li[1] - RULES["m1.4"], tracks[gate])
@@ -196,7 +199,7 @@ def place_rows(design, shapes, rows):
             vias[gate].append(gate_x)
         # one implant over the whole row, since single-finger islands sit closer than nsdm.1 and psdm.1 allow
         implant = RULES["psdm.enc"]
-        shapes.add("nsdm" if row["model"].startswith("nfet") else "psdm", -implant, y - implant,
+        shapes.add("psdm" if pfet else "nsdm", -implant, y - implant,
                    (len(row["slots"]) - 1) * pitch + info["length"] + implant, y + w_nm + implant)
 
         # body tap strip under the row
@@ -263,7 +266,6 @@ def block(cell, table):
         shapes.add("met1", landings[rail], metal[1], metal[0] + 10, metal[3])
 
     # tracks from the first via, or the ring landing of a rail, to the spine
-    size2 = VIAS["via2"]["size"]
     for channel in channels:
         for net, y in channel["tracks"].items():
             xs = list(channel["vias"][net])
@@ -273,7 +275,7 @@ def block(cell, table):
             if net in spines:
                 x = spines[net]
                 xs.append(x)
-                shapes.add("via2", x - size2 // 2, y - size2 // 2, x + size2 // 2, y + size2 // 2)
+                _cut(shapes, "via2", x, y)
             shapes.add("met2", min(xs) - VIA_REACH, y - TRACK_WIDTH // 2, max(xs) + VIA_REACH, y + TRACK_WIDTH // 2)
 
     # met3 spines, labelled where they are ports

@@ -7,16 +7,17 @@ from typing import NamedTuple
 
 import klayout.db as kdb
 
+from emmer import blocks
 from emmer import table as device_table
 from emmer.layout import straps
 from emmer.layout.tech import GRID_NM, LAYERS
 
-UNIT_LABEL = (83, 44)
-DUMMY = "DUMMY"
+UNIT_LABEL = LAYERS[("text", "drawing")]
+DUMMY = blocks.DUMMY
 STACK = ("licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 LABELLED = ("li1", "met1", "met2", "met3", "met4")
 TEMP_C = 125.0
-BLOCKS = ("ldo_ea", "ldo_b2", "ldo_b1", "ldo_bias")
+BLOCKS = tuple(blocks.BLOCKS)
 PASS_CELL = "ldo_pass"
 CELLS = BLOCKS + (PASS_CELL,)
 
@@ -125,8 +126,8 @@ def matched(groups):
     return [group for group in groups if group.get("matched")]
 
 
-def check_labels(cell):
-    found = gates(cell)
+def check_labels(cell, found=None):
+    found = gates(cell) if found is None else found
     if not found:
         return [Result(False, "label", cell.name, "no gate (poly over diff) in the cell")]
     problems = []
@@ -139,9 +140,9 @@ def check_labels(cell):
     return [_summary("label", cell.name, problems, f"{len(found)} gates, one unit label each")]
 
 
-def check_sizes(cell, table, groups):
+def check_sizes(cell, table, groups, found=None):
     """Summed W, every L and the equal units of matched groups against the device table."""
-    devices = by_label(gates(cell))
+    devices = by_label(gates(cell) if found is None else found)
     names = set(devices) - {DUMMY} | {name for group in groups for name in group["devices"]}
     names = sorted(names, key=lambda name: (len(name), name))
     problems = []
@@ -180,9 +181,9 @@ def centroid(units):
     return (sum(gate.cx2 for gate in units) / count, sum(gate.cy2 for gate in units) / count)
 
 
-def check_centroids(cell, groups):
+def check_centroids(cell, groups, found=None):
     """Worst centroid offset between two devices of a matched group."""
-    devices = by_label(gates(cell))
+    devices = by_label(gates(cell) if found is None else found)
     worst = None
     for group in matched(groups):
         names = sorted(group["devices"])
@@ -242,9 +243,9 @@ def _dummy_problem(found, units, end, side, gap):
     return None
 
 
-def check_dummies(cell, groups):
+def check_dummies(cell, groups, found=None):
     """A dummy of the units' size at both ends of every row of a matched group."""
-    found = gates(cell)
+    found = gates(cell) if found is None else found
     problems = []
     rows = 0
     for group in matched(groups):
@@ -427,8 +428,10 @@ def check_cell(cell, table, groups=None):
         return [Result(False, "rules", cell.name, f"no rules for this cell, only for {', '.join(CELLS)}")]
     if groups is None:
         groups = cell_groups(cell.name)
-    return (check_labels(cell) + check_sizes(cell, table, groups) + check_centroids(cell, groups)
-            + check_dummies(cell, groups) + check_rings(cell))
+    # the gates and their labels are read once for the four checks that use them
+    found = gates(cell)
+    return (check_labels(cell, found) + check_sizes(cell, table, groups, found)
+            + check_centroids(cell, groups, found) + check_dummies(cell, groups, found) + check_rings(cell))
 
 
 def check_file(path, table, name=None, groups=None):
