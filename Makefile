@@ -18,7 +18,7 @@ CROSSINGS_WORKERS ?= 4
 TABLES := build/tables/sky130_lvt.npz
 SIZED := build/sizing/devices.toml
 
-.PHONY: all build netlist layout layout-rules tables size size-commit op signoff test netlist-commit model paper check-model mc crossings clean
+.PHONY: all build netlist layout layout-rules tables size size-commit op signoff test netlist-commit model paper check-model mc crossings agreement clean
 
 all: signoff
 
@@ -91,6 +91,12 @@ mc: $(STAMP)
 # Phase margin, K_1 and load-step peaks over the finer grid of corners, loads and C_L, outside CI
 crossings: $(STAMP)
 	$(BIN)/emmer crossings --netlist ldo/ldo.spice --out build/crossings --workers $(CROSSINGS_WORKERS)
+
+# The exact model against the loop and openloop benches at the least points, on the committed netlist
+# and on the study point T10
+agreement: $(STAMP)
+	$(BIN)/python -m emmer.agreement today=ldo/ldo.spice t10=tests/fixtures/point-t10.spice --out build/agreement \
+		--workers $(CROSSINGS_WORKERS)
 
 clean:
 	rm -rf build

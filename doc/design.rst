@@ -159,16 +159,18 @@ points of their own netlists, best first, and the first that holds is
 chosen. The excursion model then predicts both load-step peaks at every
 point for that candidate (Excursion model).
 
-The result of ``emmer size`` on the committed targets (the 160 search lines,
-the 30 UNMET lines of shunt_range and the line that names the output file
-left out):
+The result of ``emmer size`` on the committed targets (run on the commit that
+added the pole at N16 and the feedforward to the exact model; the 160 search
+lines, the 30 UNMET lines of shunt_range and the line that names the output
+file left out):
 
 ::
 
-    candidate 1: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048: exact model on the ngspice operating points holds K_1, K_E and the phase margin within 50 pF (least K_1 1.383, least K_E 1.309, least phase margin 56.7 deg)
+    candidate 1: B1 4, B2 1, I_CA 0.25 uA, I_L,min 20 uA, score +0.101: exact model on the ngspice operating points fails K_1, K_E and the phase margin within 50 pF (least K_1 1.141, least K_E 1.296, least phase margin 56.2 deg)
+    candidate 2: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048: exact model on the ngspice operating points holds K_1, K_E and the phase margin within 50 pF (least K_1 1.414, least K_E 1.372, least phase margin 69.8 deg)
 
-    chosen of 160 candidates: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048 (no-load balance +0.231, output error +0.048, C_CA + C_SM +0.432)
-    runner-up: B1 4, B2 2, I_CA 0.5 uA, I_L,min 20 uA, score +0.037, weakest C_CA + C_SM +0.037
+    chosen of 160 candidates: B1 4, B2 1, I_CA 0.5 uA, I_L,min 20 uA, score +0.048 (no-load balance +0.231, output error +0.048, C_CA + C_SM +0.389)
+    runner-up: B1 4, B2 1, I_CA 0.25 uA, I_L,min 20 uA, score +0.101, weakest C_CA + C_SM +0.101
 
     constraint                       least figure                   margin   where (corner, temp, VIN)
     follower_saturation                  154.7 mV                +104.7 mV   sf, 125 C, 1.2 V
@@ -190,35 +192,37 @@ left out):
       bias                          2.8 uA
       margin                       -4.0 uA of 50 uA
     Closed forms (16) and (12) at tt, 27 C: Gm1 25.3 uA/V, Gm2,min 396 uA/V at 20.7 uA, C_CA 6.11 pF, C_SM 9.81 pF
-    Exact model on the table estimate: C_CA 9.42 pF, C_SM 16.05 pF, least K_1 1.198, least phase margin 55.2 deg
-    Exact model on the ngspice operating points: C_CA = 10.95 pF, C_SM = 24.34 pF, C_CA + C_SM 35.3 pF, 39.4 pF at the MIM high corner
-    least K_1 1.383 at ff, 27 C, 1.5 V, Gm2 0.6 mS, C_L 1000 pF
-    least K_E 1.309 at fs, 125 C, 1.5 V, Gm2 1.12 mS, C_L 1000 pF
-    least phase margin 56.7 deg at fs, -40 C, 1.5 V, Gm2 0.498 mS, C_L 1000 pF
+    Exact model on the table estimate: C_CA 10.16 pF, C_SM 17.21 pF, least K_1 1.236, least phase margin 74.3 deg
+    Exact model on the ngspice operating points: C_CA = 11.81 pF, C_SM = 21.19 pF, C_CA + C_SM 33.0 pF, 36.8 pF at the MIM high corner
+    least K_1 1.414 at ss, 125 C, 1.2 V, Gm2 0.361 mS, C_L 1000 pF, as the openloop bench fits it; 1.191 at fs, -40 C, 1.5 V, Gm2 0.498 mS, C_L 1000 pF from the loop's own denominator
+    least K_E 1.372 at ff, -40 C, 1.5 V, Gm2 0.5 mS, C_L 1000 pF, as fitted; 1.442 at ff, -40 C, 1.5 V, Gm2 0.5 mS, C_L 1000 pF from the denominator
+    least phase margin 69.8 deg at ff, -40 C, 1.5 V, Gm2 0.5 mS, C_L 1000 pF
+    the fit left a right-half-plane pole at 6 points, which take K_1 and K_E of the denominator: tt, -40 C, 1.2 V, Gm2 41.2 mS, C_L 100 pF; ss, -40 C, 1.2 V, Gm2 42.3 mS, C_L 100 pF; ss, 125 C, 1.2 V, Gm2 23.7 mS, C_L 1000 pF; ff, -40 C, 1.2 V, Gm2 39.3 mS, C_L 100 pF; sf, -40 C, 1.2 V, Gm2 43.2 mS, C_L 100 pF; fs, 125 C, 1.2 V, Gm2 22 mS, C_L 1000 pF
     Excursion model, 1 to 10 mA and back in 1 us into 1000 pF, C_X 0.14 pF:
-    undershoot                           320.8 mV                -235.8 mV   fs, 125 C, 1.2 V (limit 85 mV), over the limit at 30 of 30 points
-    overshoot                            333.9 mV                -248.9 mV   fs, 125 C, 1.5 V (limit 85 mV), over the limit at 30 of 30 points
+    undershoot                           314.0 mV                -229.0 mV   fs, 125 C, 1.2 V (limit 85 mV), over the limit at 30 of 30 points
+    overshoot                            332.4 mV                -247.4 mV   fs, 125 C, 1.5 V (limit 85 mV), over the limit at 30 of 30 points
     output error on the table estimate: 3 sigma 12.4 mV at tt, 27 C, held at 13 mV
     predicted output error at tt, 27 C, 1 mA: |mean| + 3 sigma 12.8 mV (mean 0.96 mV, sigma 3.95 mV), largest M26 2.76 mV, M29 1.38 mV, M28 0.97 mV
     UNMET no_load_balance (quiescent current) 54.0 uA, 1.0420 V at fs, 125 C, 1.5 V: out of reach, see targets
-    UNMET undershoot (predicted) 320.8 mV at fs, 125 C, 1.2 V against 85 mV, over it at 30 points: out of reach, see targets
-    UNMET overshoot (predicted) 333.9 mV at fs, 125 C, 1.5 V against 85 mV, over it at 30 points: out of reach, see targets
-    emmer size UNMET: shunt_range at 30 points; no_load_balance at 1 points; undershoot 320.8 mV predicted; overshoot 333.9 mV predicted
+    UNMET undershoot (predicted) 314.0 mV at fs, 125 C, 1.2 V against 85 mV, over it at 30 points: out of reach, see targets
+    UNMET overshoot (predicted) 332.4 mV at fs, 125 C, 1.5 V against 85 mV, over it at 30 points: out of reach, see targets
+    emmer size UNMET: shunt_range at 30 points; no_load_balance at 1 points; undershoot 314.0 mV predicted; overshoot 332.4 mV predicted
 
 Of the 160 candidates, every one with I_L,min of 22 uA fails minimum_load at
 ff, 125 C, 1.5 V (M32 of 11 fingers reaches 25.0 uA). With B2 of 2 to 4 the
-table estimate finds no C_CA and C_SM within 50 pF at I_CA of 0.25 uA, and
-with B2 = 2 at 0.5 uA ngspice confirms none within 50 pF (the first candidate
-above).
+table estimate finds no C_CA and C_SM within 50 pF at B1 = 4. The one
+candidate with B2 > 1 that it holds (B1 6, B2 2, I_CA 0.25 uA) ranks third
+and was not confirmed, because the second held on ngspice. The first
+(I_CA 0.25 uA) misses K_1 and K_E on ngspice within 50 pF.
 The probe of the same design point by hand (B2 = 4, B1 = 4, I_CA = 0.5 uA,
 C_CA + C_SM = 44 pF, loop bench on scratch copies of the netlist) reached a
 phase margin of only 35.5 to 40.8 deg at 1.2 V, no load and 1 nF, while
 B2 = 2 at 2 and 42 pF reached 52.9 to 56.5 deg at three points. The tool's
 answer is therefore B2 = 1 and a small B1 (B = 4), with I_CA of 0.5 uA.
 Gm1 stays near 25 uA/V, while Gm2,min rises from about 211 uA/V on the first
-schematic to about 400 uA/V with the fixed minimum load, which is what holds
+schematic to about 400 uA/V with the fixed minimum load, which is what held
 C_CA + C_SM at 39.4 pF at the MIM high corner (33.1 pF before) with a quarter
-of the old B. The prediction of the output error falls from 29.3 mV to
+of the old B. On the corrected exact model it is 36.8 pF. The prediction of the output error falls from 29.3 mV to
 12.8 mV, because B1 I_CA falls from 4 uA to 2 uA and M26 grows from one to
 four fingers of 1/2 um.
 
@@ -244,7 +248,7 @@ netlist it wrote, not committed except the last):
      - 14.7, 14.99, 15.92
    * - 2 x 1/2 um, 5/8 um (committed)
      - 0.5 uA
-     - 39.4 pF
+     - 39.4 pF (36.8 pF after the re-sizing on the corrected exact model)
      - 12.8, 13.10, 13.90
 
 The second choice passed the 40 samples of the row by 5 uV while 300 samples
@@ -278,10 +282,12 @@ Compensation
 The closed forms of equations (12) and (16) are only the starting point.
 ``emmer size`` then sizes C_CA and C_SM on the exact model of Fig. 2 (with
 C_X, the capacitance at node CA) with the regulator's own small-signal
-parameters. ``src/emmer/smallsignal.py`` runs one operating point of the
-sized netlist at every corner, temperature (-40, 27 and 125 C), input voltage
-(1.2 and 1.5 V) and load (0, 0.1, 1 and 10 mA), 30 ngspice runs in all, and
-takes from the devices:
+parameters and two terms that Fig. 2 does not have, the pole at N16 and the
+feedforward of the minimum load M32 (The exact model against the benches).
+``src/emmer/smallsignal.py`` runs one operating point of the sized netlist
+at every corner, temperature (-40, 27 and 125 C), input voltage (1.2 and
+1.5 V) and load (0, 0.1, 1 and 10 mA), 30 ngspice runs in all, and takes
+from the devices:
 
 .. list-table::
    :header-rows: 1
@@ -289,31 +295,64 @@ takes from the devices:
    * - Element
      - From
    * - Gm1
-     - gm of M1 and M2 through the mirror gains (gm19/gm18 for I_D2,
-       gm13/gm17 times gm22/gm16 for I_D1)
+     - gm of M1 and M2 through the mirror gains: gm19 over the conductance
+       of D2 for I_D2, gm13 over that of D1 times gm22 over that of N16 for
+       I_D1. The conductance of a diode node is the diode's (through its
+       cascode, exactly, so that a cascode in triode shorts it) with the
+       pair's gds. Each mirror output is taken through its cascode, and each
+       half is divided by the give of X1 or X2 through the follower and shunt
    * - R_o1
      - The cascoded output conductances of M19 with M20 and of M22 with M21
    * - C_o1
      - Gate capacitance of Mp to its source and bulk, with the overlaps, and
-       the drain capacitance of M20 and M21
+       the drains of M20 and M21
    * - Gm2, R_o2, C_gd
-     - gm of Mp, gds of Mp, M32 and MR3, and the gate-drain capacitance of Mp
+     - gm of Mp, gds of Mp and M32, and the gate-drain capacitance of Mp
        with its overlap
    * - R_CA, C_X, B
-     - 1/gm of M26, the gate capacitance of M26 and M29 with the drains of
-       M27 and M35, and gm29/gm26 times gm22/gm16
+     - The conductance of node CA, the gates of M26 and M29 with the drains
+       of M27 and M35, and gm29 R_CA times gm22 over the conductance of N16
+   * - tau_16, Gm1_16
+     - The capacitance of N16 (gates of M16 and M22, drains of M14, M15, M30
+       and M36) over its conductance, and the I_D1 half of Gm1
+   * - G_F, tau_F
+     - gm32 / gm6 times the current of M2 into X2, and the pole of D4 (gates
+       of M6 and M32, drains of M4 and M8) in the loop of M4 and M6
+
+A drain counts its intrinsic capacitance, its gate overlap and its junction.
+The devices are found by name and the nodes from the netlist, so a netlist
+without the cascodes M9 and M10 (the plain-diode loads of point T10) gives
+its parameters too, and a missing or renamed device stops the run with its
+name.
 
 The operating points do not depend on the capacitors, so the parameters are
-cached in ``build/smallsignal`` by the netlist without its capacitor lines.
-Between the four loads Gm2 is stepped in six more points, with every parameter
-interpolated in log, so that the least K over Gm2 is not missed. For each pair
-of capacitors on a grid (C_CA from 0.5 to 20 pF, C_SM from 1 to 60 pF) the
-tool takes K_1 and K_E at every point and both load capacitors, with
-C_FB = C_SM + C_gd of the point. It keeps the cheapest pair that holds
-K_1 >= 1.15 and K_E >= 1.3 everywhere and a phase margin of at least 55 deg
-on the exact model at the 40 points of least K_E, with C_CA + C_SM at most
-50 pF at the MIM high corner (2.231 fF/um2). Where no pair holds, it prints the
-best pair and where it fails, exits with 1 and writes nothing.
+cached in ``build/smallsignal`` by the netlist without its capacitor lines and
+by the extraction's own code. Between the four loads Gm2 is stepped in six
+more points, with every parameter interpolated in log, so that the least K
+over Gm2 is not missed. Both capacitors are scaled at each point by the MIM
+capacitance of its corner against nominal (2.23 / 2.0 at ss, 1.78 / 2.0 at
+ff), as the corners of the specification set it. For each pair of
+capacitors on a grid (C_CA from 0.5 to 20 pF, C_SM from 1 to 60 pF) the
+tool first screens K_1 and K_E of the loop's own denominator (the three
+coefficients after the constant one, with the pole at N16 and without the
+feedforward) at every point and both load capacitors, with
+C_FB = C_SM + C_gd of the point. Going from the cheapest pair up, a pair
+must then hold a phase margin of at least 55 deg on the whole model at the
+40 points of least K_E, and K_1 >= 1.15 and K_E >= 1.3 as the openloop
+bench reads them: its own three-pole fit over its own sweep (40 points a
+decade from 1 mHz to 1 GHz) of the model's T(s), at the benches' four loads.
+The fit takes K at the points of least K_1 first and then at all of them.
+Where the fit leaves a right-half-plane pole in every band, which happens
+at a few points at 10 mA, the point takes K of the denominator and
+``emmer size`` names it. C_CA + C_SM must stay within 50 pF at the MIM high
+corner (2.231 fF/um2). Where no pair holds, it prints the best pair and
+where it fails, exits with 1 and writes nothing.
+
+The bench's K is a fitted figure, and the model's must be too. With the
+feedforward, T(s) has zeros near the unity-gain frequency that the
+three-pole form absorbs into its poles, so the fitted K_1 at no load and
+100 pF lies 20 to 40 % under K_1 of the denominator, which the feedforward
+does not change.
 
 On the first schematic (with the leakage replica and I_L,min near 10 uA,
 Gm2,min about 211 uA/V), B1 and B2 were chosen in the targets. The pairs below
@@ -382,9 +421,10 @@ Three benches judge the compensation on the schematic:
        the netlist alone with the corner's models and prints ccomp_pf, the
        sum of their capacitance
 
-The worst figures of ``emmer size`` and of ``signoff run signoff/ldo.toml
---only spec`` on the committed netlist (B1 = 4, B2 = 1, I_CA = 0.5 uA,
-C_CA = 10.95 pF, C_SM = 24.34 pF):
+The worst figures of ``emmer size`` and of the whole ``signoff run
+signoff/ldo.toml`` on the committed netlist (B1 = 4, B2 = 1, I_CA = 0.5 uA,
+C_CA = 11.81 pF, C_SM = 21.19 pF), both run on the commit that added the pole
+at N16 and the feedforward to the exact model:
 
 .. list-table::
    :header-rows: 1
@@ -393,17 +433,17 @@ C_CA = 10.95 pF, C_SM = 24.34 pF):
      - emmer size, exact model
      - Benches, schematic
    * - K_1
-     - 1.383 (ff, 27 C, 1.5 V, Gm2 0.60 mS, 1 nF)
-     - 1.560 (ss, 125 C, no load, 1 nF), limit 1
+     - 1.414 as fitted (ss, 125 C, 1.2 V, no load, 1 nF)
+     - 1.361 (ss, 125 C, no load, 1 nF), limit 1
    * - K_E
-     - 1.309 (fs, 125 C, 1.5 V, Gm2 1.12 mS, 1 nF)
-     - 1.336 (ff, -40 C, no load, 1 nF), no limit
+     - 1.372 as fitted (ff, -40 C, 1.5 V, no load, 1 nF)
+     - 1.479 (ff, -40 C, 1.2 V), no limit
    * - Phase margin
-     - 56.7 deg (fs, -40 C, 1.5 V, no load, 1 nF)
-     - 73.2 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
+     - 69.8 deg (ff, -40 C, 1.5 V, no load, 1 nF)
+     - 68.8 deg (ff, -40 C, 1.5 V, no load, 1 nF), limit 45 deg
    * - C_CA + C_SM
-     - 35.3 pF, 39.4 pF at the MIM high corner
-     - 31.3 pF (ff) to 39.4 pF (ss), limit 50 pF
+     - 33.0 pF, 36.8 pF at the MIM high corner
+     - 29.3 pF (ff) to 36.9 pF (ss), limit 50 pF
 
 The openloop fit takes a band of half a decade above unity gain. At 0.1 mA
 and 100 pF the third pole of this design lies one to two decades above that
@@ -411,13 +451,11 @@ band, and the fit put a pole in the right half plane. Where a fit leaves a
 pole there, it is taken again up to 1.5 and then 2 decades above unity gain,
 and the point fails only if every band leaves one (``tests/test_openloop.py``,
 on the bench's own data at tt and ss, -40 C). K_1 at such points is large
-(above 9, and up to 7422 at sf, -40 C, where the fit places the third pole
-far out) and far from the limit. On the first schematic the
-tool gave 1.204 against the bench's 1.154 at the bench's least K_1 point. The
-phase margin of the exact model is 14 to 18 deg below the Tian probe's at no
-load and 1 nF (56.7 against 74.6 deg at fs, -40 C, 1.5 V, and 56.4 against
-70.0 deg on the first schematic), which ``tests/misses`` lists, because the
-cause is not found. The sizing is pessimistic there. The loop bench's phase margin agrees
+(above 9, and up to 219 at ss, -40 C in the run above) and far from the
+limit. The exact model used to lie 14 to 18 deg below the Tian probe's phase
+margin at no load and 1 nF. The feedforward of M32 was the cause, and with it
+and the corrected Gm1 the model agrees with both benches at the least points
+(The exact model against the benches). The loop bench's phase margin agrees
 with a loop broken by a large inductor within 0.01 deg (``tests/test_loop.py``),
 and the openloop fit's T(0) with the data at 1 mHz within 1e-5.
 
@@ -680,6 +718,12 @@ attempt 2 shows is far outside the 50 uA of the iq row, or a class-AB range
 of about 50, against the 1.7 to 6.6 that the shunts allow (Class-AB range).
 Both rows therefore stay open with their best figures.
 
+The figures of this section were taken on the capacitors before the exact model gained its two
+terms (C_CA 10.95 pF, C_SM 24.34 pF). On the re-sized pair (11.81 and 21.19 pF) ``emmer size``
+predicts at most 314.0 mV of undershoot and 332.4 mV of overshoot, and the whole signoff run on the
+schematic gives 104.6 to 312.6 mV and 161.6 to 334.2 mV (both on the commit that added the terms).
+The loadstep comparison of ``tests/test_excursion.py`` runs on the committed design.
+
 Crossing run
 ~~~~~~~~~~~~
 
@@ -706,8 +750,9 @@ wrong way) is a failure too.
 ``build/crossings/report.txt`` gives the worst figures with the point where
 each occurs, and ``points.csv`` (loop and openloop) and ``steps.csv``
 (loadstep) hold every point. The report of the run on the committed netlist
-is kept in ``doc/crossings.txt``. It took 6.7 min on 4 workers, with no
-failed point:
+is kept in ``doc/crossings.txt``. The run below was made on the commit that
+added the pole at N16 and the feedforward to the exact model, on the re-sized
+capacitors, and took 2.4 min on 8 workers, with no failed point:
 
 .. list-table::
    :header-rows: 1
@@ -717,34 +762,39 @@ failed point:
      - Corner, temperature, VIN
      - Load, C_L
    * - Least phase margin
-     - 74.60 deg
+     - 69.93 deg
      - fs, -40 C, 1.5 V
      - 0 mA, 1000 pF
    * - Least K_1
-     - 1.400
+     - 1.235
      - sf, -40 C, 1.2 V
      - 0 mA, 470 pF
    * - Largest undershoot
-     - 318.6 mV
+     - 312.6 mV
      - fs, 125 C, 1.2 V
      - 1 to 10 mA, 1000 pF
    * - Largest overshoot
-     - 348.4 mV
+     - 348.6 mV
      - fs, 125 C, 1.5 V
      - 10 to 1 mA, 100 pF
 
 The least phase margin lies on the grid of the phase_margin row. The least
 K_1 does not. The points of this run at the loads, C_L and VIN of the k1 row
-give 1.610 at least (sf, 125 C, no load, 1 nF), and at sf, -40 C, 1.2 V with
-no load K_1 is 1.83 at 100 pF, 1.41 at 220 pF, 1.40 at 470 pF and 1.67 at
+give 1.378 at least (sf, 125 C, no load, 1 nF), and at sf, -40 C, 1.2 V with
+no load K_1 is 1.68 at 100 pF, 1.28 at 220 pF, 1.23 at 470 pF and 1.42 at
 1 nF, so the least K_1 lies at a C_L between the two of the row. Both figures
-still meet their rows (45 deg and 1).
+still meet their rows (45 deg and 1). The sizing holds K_1 only at the 100 pF
+and 1 nF of the row. Note that the run takes the kit's corners as the model
+library gives them, with nominal MIM capacitance at ss and ff, where the
+specification's corners take it high and low, so its ss and ff points differ
+from signoff's (68.8 deg at ff, -40 C, 1.5 V, no load and 1 nF in signoff
+against 71.6 deg here).
 
 Both load-step peaks grow with temperature. The undershoot falls and the
 overshoot rises with VIN, and C_L moves either peak by 15 mV at most at a
 given corner, temperature and VIN. The largest undershoot is at 1 nF, as the
-undershoot row takes it. The largest overshoot is at 100 pF, 13.5 mV above
-the largest at 1 nF (334.9 mV). Both are far above the 100 mV of their rows.
+undershoot row takes it. The largest overshoot is at 100 pF, 14.4 mV above
+the largest at 1 nF (334.2 mV). Both are far above the 100 mV of their rows.
 
 Output error
 ~~~~~~~~~~~~
@@ -818,6 +868,13 @@ Every other device gives less than 0.8 mV. The prediction is a mean of
 0.96 mV (the systematic error of the nominal netlist) and a sigma of 3.95 mV,
 so abs(mean) + 3 sigma is 12.8 mV. The gains agree with dc runs within 5 %
 (``tests/test_mismatch.py``).
+
+A cascode that the netlist leaves out is left out of the prediction, and
+every other counted device must be there, or the prediction stops and names
+it. On study point T10, whose loads are plain diodes without M9 and M10, it
+gives 10.9 mV (mean 1.81 mV, sigma 3.02 mV) against the 14.1 mV of the
+study's 40 samples, about a quarter low. Its gains were not compared with dc
+runs on T10, and the cause of the difference was not studied.
 
 .. list-table:: Output error at tt, 1 mA, schematic
    :header-rows: 1
@@ -897,7 +954,8 @@ costs output error.
 on the committed design at tt, 27 C, VIN 1.2 V and 1 mA. The R13 gain is
 computed from the table estimate of the small-signal elements
 (``src/emmer/tablesignal.py``) with B = 4, R_CA = 179.0 kohm, C_X = 0.142 pF,
-C_CA = 10.95 pF, tau = 1.985 us and Gm1 = 25.33 uA/V. The dc run puts a 1 mV
+C_CA = 11.81 pF, tau = 2.139 us and Gm1 = 24.28 uA/V (the run of ``make test`` on
+the commit that added the pole at N16 and the feedforward to the exact model). The dc run puts a 1 mV
 source in series with the gate of M26 in a copy of the netlist. Raising the
 gate by 1 mV raises VOUT, because M28 holds the current of M26, so CA falls,
 M29 delivers more current into N16, and M22 pulls GATE down.
@@ -908,7 +966,7 @@ M29 delivers more current into N16, and M22 pulls GATE down.
    * - Figure
      - Gain (mV/mV)
    * - R13, B (C_CA + C_X) / (Gm1 tau) from the tables
-     - 0.882
+     - 0.921
    * - dc run, 1 mV in series with the gate of M26
      - +0.840
    * - Predictor (``src/emmer/mismatch.py``), gain from the gate
@@ -921,11 +979,13 @@ M29 delivers more current into N16, and M22 pulls GATE down.
 The gains are held to 15 %. M26 and M29 share one gain and carry about 60 %
 of the variance, so a gain error e moves the output error by about 0.6 e,
 and 15 % keeps that within the 10 % to which the table estimate is held
-against the predictor. The R13 gain agrees with the dc run (1.05 times) and
-with the predictor's gain from the gate (1.08 times). It is 1.17 times the
+against the predictor. The R13 gain agrees with the dc run (1.10 times) and
+with the predictor's gain from the gate (1.13 times). It is 1.22 times the
 table estimate of the output error, because the B of R13 leaves out the
 cascode degeneration of M29, 1 + gds29 / (gm30 + gmbs30), which the table
-estimate holds. It is 1.23 times the predictor's figure per volt of threshold,
+estimate holds, and its Gm1 has the give of X1 and X2 (4 %), which the table
+estimate of the output error leaves out. It is 1.29 times the predictor's
+figure per volt of threshold,
 because in the kit's model a threshold shift moves the current of M26 by only
 0.876 of the same step on the gate. Both cases are listed in
 ``tests/misses``.
@@ -1761,113 +1821,209 @@ leaves K_1 at 0.043 at 100 pF and 0.3 mS, where the internal loop peaks above
 model. The closed forms are therefore only a starting point for the SKY130
 regulator, which must be sized on the exact model.
 
-Feedforward through the minimum load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The exact model against the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate of the minimum load M32 is D4, the gate of the shunt M6. A change of I_D2 flows through M6,
-so D4 moves with the feedback input and M32 copies the change onto the output by gm32 / gm6. The
-regulator therefore has a second transconductance from VFB straight to VOUT,
+The model of Fig. 2 has three nodes. On the regulator two more paths matter at the least points of
+the k1 and phase_margin rows, and ``src/emmer/derive.py`` writes them into the nodal equations as
+named terms, each off at zero, which leaves the paper's model for the worked example and for
+``emmer check-model``:
 
-.. math::
-
-   G_F = \frac{g_{m32}}{g_{m6}} g_{m2}, \qquad \omega_F = \frac{g_{m6}}{C_{D4}},
-
-where C_D4 holds the gates of M6 and M32 and the drains of M4 and M8. Fig. 2 of the reference paper
-has no such path. At no load G_F is 62 to 98 % of Gm2 over the corners, temperatures and input
-voltages, at 0.1 mA at most 20 %, and at 1 mA and above at most 3.3 %. The path adds zeros but leaves the three poles of Fig. 2, so K_1 and K_E do not
-see it, while the phase margin does. ``model.Params`` takes it as ``G_F`` and ``omega_F`` (zero and
-infinity by default, which is Fig. 2), and ``model.feedforward`` computes both from the device
-quantities of an operating point.
-
-The figures below are at fs, -40 C, 1.5 V, no load and 1 nF, where the sizing finds its least phase
-margin. The bench is ``ldo/benches/loop.spice`` on the committed netlist (the run of
-``tests/test_stability.py``). For the second row the gate of M32 was taken out of the subcircuit and
-held by a DC source at the operating-point value of D4 (0.8756 V). The ac and op runs have no
-mismatch, so no seed applies.
-
-.. list-table:: Phase margin at fs, -40 C, 1.5 V, no load, 1 nF
+.. list-table::
    :header-rows: 1
 
-   * - Run
-     - Phase margin (deg)
-     - Crossing (kHz)
-   * - Loop bench
-     - 74.6
-     - 130
-   * - Loop bench, gate of M32 held at DC
-     - 54.6
-     - 121
-   * - Exact model of the sizing (no G_F)
-     - 56.7
-     - 125
-   * - Exact model with G_F = 378 uA/V, f_F = 4.21 MHz
-     - 77.9
-     - 136
-   * - Exact model with 2 G_F
-     - 87.8
-     -
-   * - Exact model with -G_F
-     - 22.5
-     -
+   * - Term
+     - Path
+   * - ``tau_16``, ``Gm1_16``
+     - N16, the input of the second current amplifier (gates of M16 and M22). The first current
+       amplifier's output and the I_D1 half of Gm1 (``Gm1_16``) pass it on their way to GATE, so its
+       pole sits inside the internal loop. At B2 = 4 the gate of M22 makes it 2.4 times slower than
+       at B2 = 1 (30 against 12 ns at sf, -40 C)
+   * - ``G_F``, ``tau_F``
+     - The minimum load M32. Its gate is D4, the gate of the shunt M6, which carries I_B + I_D2, so
+       M32 copies a change of I_D2 onto the output, G_F = gm32 gm2 / gm6. The follower M4 and M6
+       hold X2 in a loop through D4, which settles at gm4 gm6 / (C_D4 (gm2 + gm4)). On the committed
+       netlist G_F is 58 to 90 % of Gm2 at no load, at most 18 % at 0.1 mA and 3 % from 1 mA up,
+       so at light load the path adds a left-half-plane zero near the crossing
 
-With G_F from an operating point of the same netlist (gm2 36.9 uA/V, gm6 13.1 uA/V, gm32 134 uA/V),
-the model tracks the phase of the bench loop gain within 1 deg up to 63 kHz and within 6.5 deg up to
-400 kHz. The lag that is left comes from the poles inside the error amplifier, which the model does not
-have. Over the eight points of the loop bench at all 30 corners, temperatures and input voltages,
-the model with G_F lies within 5 deg of the bench at every point at -40 C and 27 C. At 125 C it is
-up to 6 deg optimistic at tt, no load and 100 pF, and up to 42 deg pessimistic at ff and fs, as
-described below.
+The feedforward adds zeros and its own pole but leaves the loop's poles, so ``model.exact`` takes
+K from the loop's own denominator (``nodal.loop_denominator``) and ``model.transfer`` and
+``model.phase_margin`` from the whole T(s). ``tests/test_model.py`` checks T(s) with every
+combination of terms against a five-node matrix that has N16 and D4 as nodes of their own, and the
+model with every term off against the K_1, K_E and phase margin it gave before the terms, to 1e-12.
 
-Note that the sizing does not use the path yet, because ``smallsignal.py`` does not extract G_F.
-``test_phase_margin_against_loop_bench`` therefore stays in ``tests/misses``. To take the path into
-the sizing, you add M4, M6 and M8 to ``smallsignal.DEVICES``, return ``G_F`` and ``omega_F`` from
-``smallsignal.parameters`` through ``model.feedforward``, pass them in ``smallsignal.to_params``,
-and add them to the fields of ``exact.operating_set`` and to the parameters of
-``exact._least_margin``. The cache in ``build/smallsignal`` is keyed by the netlist only, so it must
-be cleared. On the committed netlist and targets that change moves the compensation as follows
-(``exact.compensate_exact`` on the ngspice parameters of every corner with G_F added):
+The extraction was corrected at the same time. Three errors of the earlier mirror-ratio Gm1 showed
+against an ac run with GATE and VOUT held by sources. The pair's drain conductance adds to the diode
+at D1 and D2 (M1 runs at a VDS of 58 mV at sf, -40 C on point T10, where it cut the I_D1 half by a
+quarter). X1 and X2 give way to the pair's current through the followers (3 to 8 %). At fs and
+125 C the gate of Mp sits 41 mV below VIN, so the cascodes M9, M10 and M20 are in triode and the
+diodes behind M9 and M10 conduct gm + gds. There the mirror ratios gave 42.6 uA/V against the 16.5
+uA/V of the held run, and now 17.0 uA/V.
 
-.. list-table:: Compensation with and without G_F
+.. list-table:: Terms against a second simulation and a hand calculation, committed netlist at fs, -40 C, 1.5 V, no load (``tests/test_smallsignal.py``)
    :header-rows: 1
 
    * - Figure
-     - Committed (no G_F)
-     - With G_F
-   * - C_CA
-     - 10.95 pF
-     - 9.42 pF
-   * - C_SM
-     - 24.34 pF
-     - 16.05 pF
-   * - C_CA + C_SM
-     - 35.29 pF
-     - 25.47 pF
-   * - Least K_1
-     - 1.383 (ff, 27 C, 1.5 V, 1 nF)
-     - 1.166 (ff, 27 C, 1.5 V, 1 nF)
-   * - Least K_E
-     - 1.309 (fs, 125 C, 1.5 V, 1 nF)
-     - 1.310 (fs, -40 C, 1.5 V, no load, 1 nF)
-   * - Least phase margin, model
-     - 56.7 deg (fs, -40 C, 1.5 V, no load)
-     - 58.6 deg (fs, 125 C, 1.5 V, 0.1 mA, 1 nF)
-   * - Least phase margin, loop bench
-     - 74.6 deg (fs, -40 C, 1.5 V, no load)
-     - 63.3 deg (fs, -40 C, 1.5 V, no load)
+     - Extraction
+     - Check
+   * - Gm1
+     - 33.42 uA/V
+     - 33.09 uA/V, ac run with GATE and VOUT held
+   * - G_F
+     - 355.1 uA/V
+     - 348.5 uA/V, the same run (current of M32 into the held VOUT); 377.8 uA/V by gm32 gm2 / gm6
+   * - Pole at D4
+     - 1.91 MHz
+     - 2.07 MHz, from the 25.8 deg lag of that current at 1 MHz
+   * - Pole at N16
+     - 18.44 MHz
+     - 18.55 MHz by gm16 over the gates of M16 and M22 and the drains of M14, M15, M30 and M36
+   * - R_CA and B
+     - 193.7 kohm and 4.182
+     - 193.8 kohm and 4.181, ac current into CA with GATE and VOUT held (run by hand, not in the tests)
 
-Without G_F the phase margin of 55 deg is what sets the capacitors: the least pair that holds K_1
-and K_E (9.42 and 16.05 pF) has 47.6 deg on the model, so the grid walks on to 35.29 pF. With G_F
-the same pair has 58.6 deg, and K_1 and K_E set the size. The loop bench on a netlist with the
-smaller pair gives 63.3 deg at its least point. The search scores its candidates on the same exact
-model with table parameters, so the table estimate would need G_F as well, and the ranking was not
-rerun with it. The openloop bench was not run on the smaller pair.
+``make agreement`` (``python -m emmer.agreement``) runs the loop and openloop benches through
+``signoff sim`` on a scratch copy of the project, at the corners of the specification (so MIM high at
+ss and low at ff), and compares the model at the same points, with the capacitors of each netlist at
+the corner. K_1 of the model is read as the bench reads it, by the openloop bench's own fit over its
+own sweep. The table below is that run on the committed netlist (C_CA 11.81 pF, C_SM 21.19 pF) and on
+study point T10 (``tests/fixtures/point-t10.spice``), no load, with the figures of the model without
+any term (paper), with each group alone and with both (all). ``tests/test_agreement.py`` holds every
+point to 15 % on K_1 and 5 deg on the phase margin.
 
-At 125 C the model stays pessimistic with or without G_F. At fs, 125 C, 1.5 V, 0.1 mA and 1 nF it
-gives 70.0 deg with G_F where the bench gives 112.3 deg. There the loop gain of the model is 2.3
-times that of the bench at every frequency. A current injected into GATE gives R_o1 = 324 kohm in
-the bench, exactly the extracted value, so Gm1 is what differs: 5.35e-5 A/V from the mirror ratios
-against 2.18e-5 A/V from the bench. D1 and D2 take 2.7 and 1.6 times the conductance gm17 and gm18
-that the ratios assume (M17 and M18 have gds above gm there), and X2 follows VREF by 0.80 only. That is a matter for ``smallsignal.parameters`` and was not changed.
+.. list-table:: K_1 and phase margin (deg) at no load, benches against the model (``make agreement``)
+   :header-rows: 1
+
+   * - Netlist, point, C_L
+     - Bench
+     - Paper
+     - G_F
+     - N16
+     - All
+   * - committed, sf, -40 C, 1.2 V, 100 pF
+     - 1.681, 126.9
+     - 2.540, 110.8
+     - 1.664, 128.8
+     - 2.470, 110.9
+     - 1.629, 128.8
+   * - committed, sf, -40 C, 1.2 V, 1 nF
+     - 1.421, 92.5
+     - 1.318, 78.6
+     - 1.483, 93.5
+     - 1.302, 78.3
+     - 1.465, 93.3
+   * - committed, ss, 125 C, 1.2 V, 100 pF
+     - 1.939, 129.7
+     - 3.298, 114.4
+     - 1.856, 133.4
+     - 3.219, 114.5
+     - 1.828, 133.5
+   * - committed, ss, 125 C, 1.2 V, 1 nF
+     - 1.361, 94.6
+     - 1.240, 80.1
+     - 1.430, 93.4
+     - 1.226, 79.7
+     - 1.413, 93.0
+   * - committed, fs, -40 C, 1.5 V, 100 pF
+     - 3.606, 124.6
+     - 3.409, 108.5
+     - 3.518, 120.9
+     - 3.340, 108.2
+     - 3.459, 120.4
+   * - committed, fs, -40 C, 1.5 V, 1 nF
+     - 1.395, 69.9
+     - 1.195, 51.4
+     - 1.452, 71.2
+     - 1.183, 50.9
+     - 1.438, 70.8
+   * - committed, ff, -40 C, 1.5 V, 100 pF
+     - 2.945, 121.7
+     - 2.927, 108.9
+     - 2.962, 117.6
+     - 2.862, 108.5
+     - 2.909, 117.0
+   * - committed, ff, -40 C, 1.5 V, 1 nF
+     - 1.419, 68.8
+     - 1.210, 51.3
+     - 1.482, 70.2
+     - 1.198, 50.8
+     - 1.466, 69.8
+   * - T10, sf, -40 C, 1.2 V, 100 pF
+     - 1.060, 106.4
+     - 2.002, 92.1
+     - 1.039, 108.7
+     - 1.814, 92.1
+     - 0.980, 108.8
+   * - T10, sf, -40 C, 1.2 V, 1 nF
+     - 3.526, 68.7
+     - 3.207, 60.1
+     - 3.983, 73.7
+     - 3.133, 59.9
+     - 3.861, 73.6
+   * - T10, ss, 125 C, 1.2 V, 100 pF
+     - 1.395, 107.5
+     - 2.322, 94.6
+     - 1.308, 111.0
+     - 2.145, 94.5
+     - 1.257, 111.0
+   * - T10, ss, 125 C, 1.2 V, 1 nF
+     - 2.926, 66.5
+     - 2.646, 56.2
+     - 3.268, 68.6
+     - 2.585, 55.7
+     - 3.167, 68.2
+   * - T10, fs, -40 C, 1.5 V, 100 pF
+     - 1.536, 111.2
+     - 2.296, 94.7
+     - 1.460, 114.5
+     - 2.122, 94.5
+     - 1.402, 114.6
+   * - T10, fs, -40 C, 1.5 V, 1 nF
+     - 2.920, 62.4
+     - 2.659, 50.8
+     - 3.248, 64.7
+     - 2.603, 50.3
+     - 3.162, 64.2
+   * - T10, ff, -40 C, 1.5 V, 100 pF
+     - 1.543, 110.3
+     - 2.215, 93.8
+     - 1.485, 113.9
+     - 2.034, 93.7
+     - 1.418, 114.0
+   * - T10, ff, -40 C, 1.5 V, 1 nF
+     - 3.060, 59.5
+     - 2.829, 48.6
+     - 3.363, 62.1
+     - 2.770, 48.0
+     - 3.284, 61.6
+
+All 16 points agree within the tolerance. The largest differences are 10 % on K_1 (T10, ss, 125 C,
+100 pF) and 4.9 deg on the phase margin (T10, sf, -40 C, 1 nF). Without the terms the model is 9 to
+19 deg low on the phase margin at every 1 nF point and up to 1.9 times high on K_1 at 100 pF, which
+is the fault that the fourth design round found on the B2 = 4 points. The feedforward is what moves
+the figures. The pole at N16 takes 1 to 6 % off K_1 and less than 0.6 deg off the phase margin. With G_F doubled or of the other sign the phase margin misses the bench by more than 5 deg
+(84.7 and 23.0 deg against 74.6 deg at fs, -40 C, 1.5 V, 1 nF, on the netlist before the re-sizing,
+``tests/test_agreement.py``).
+
+K_1 at no load and 100 pF is sensitive to Gm1. The gain of T(s) stays near 1 from about 100 to 500 kHz there,
+because the feedforward holds it up, so a few % of Gm1 move the unity-gain frequency and the fit band
+with it. Before the give of X1 and X2 was counted (Gm1 5.5 % high at fs, -40 C, 1.5 V), two or three of
+these points missed on the netlist before the re-sizing, by up to 22 % on K_1 and 9 deg on the
+phase margin. The points where the feedforward dominates
+are the ones where the openloop bench's K_1 means least. The figure of the row is still that fit, so
+the sizing holds the fit.
+
+The poles of the diodes D1 and D2 (about 5 MHz) were tried on a scratch copy of the model and left
+out: they moved K_1 by up to 6 % and the phase margin by up to 3 deg, the wrong way at some points.
+The loop of the follower that the bench drives also puts a pole of about 2 MHz into one half of
+Gm1, which is not modelled. Away from the four
+points, at fs and ff, 125 C and no load, the model now gives 107.2 deg against the bench's 108.4 deg
+at fs, 125 C, 1.5 V and 1 nF (83.0 deg before the corrected Gm1), and K_E 1.96 against 2.07.
+
+The re-sizing on the corrected model keeps B1 = 4, B2 = 1 and I_CA = 0.5 uA and moves the
+capacitors from 10.95 and 24.34 pF to 11.81 and 21.19 pF (33.0 pF, 36.8 pF at the MIM high corner).
+The phase margin of 55 deg no longer sets them, K_1 and K_E do: the least fitted K_1 is 1.414 (ss,
+125 C, 1.2 V, no load, 1 nF) and K_E 1.372 (ff, -40 C, 1.5 V, no load, 1 nF).
 
 Layout technology
 -----------------

@@ -70,7 +70,7 @@ Findings
        (``test_footnote_relation_disagrees_on_the_regulator``) shows, at
        tt, 27 C, 10 mA and 1 nF, K_E of 4.95 from the poles against 573 from
        the phase margin of 99 deg. The signoff row k1 is met on the schematic
-       at every point (least 1.560 on the present design, 1.154 on the first
+       at every point (least 1.361 on the present design, 1.154 on the first
        schematic).
    * - R3
      - The exact K_1 minimum is 0.46 at 100 pF, and the small C_gd of Mp
@@ -91,13 +91,14 @@ Findings
        ``tests/test_checkmodel.py`` (``test_k1_minimum_collapses_at_100pF``
        and ``test_sweep_ends``). On the regulator: ``emmer size`` sizes C_CA
        and C_SM on the exact model with C_X and the regulator's own
-       parameters at every point to K_1 of 1.15 and K_E of 1.3 (least 1.383
-       and 1.309 on the present design). On the first schematic (B = 16)
+       parameters at every point to K_1 of 1.15 and K_E of 1.3, as the openloop
+       bench's fit reads them from the model, with the pole at N16 and the
+       feedforward of M32 (least 1.414 and 1.372 on the present design). On the first schematic (B = 16)
        ``tests/test_stability.py`` (``test_k1_collapse_at_100pF_and_the_sizing``)
        showed the closed forms leaving the exact K_1 at 100 pF at 1.010
        against 1.156 by equation (10). On the present design (B1 = 4, B2 = 1)
        the exact K_1 at 100 pF lies above equation (10), so that case is now
-       a listed miss. C_CA + C_SM is 39.4 pF at the MIM high corner. The
+       a listed miss. C_CA + C_SM is 36.8 pF at the MIM high corner. The
        signoff rows k1, phase_margin and ccomp are met on the schematic; on
        the extracted netlist they wait for the layout.
    * - R4

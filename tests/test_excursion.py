@@ -18,7 +18,7 @@ EDGES = ("undershoot", "overshoot")
 C_LOAD = 1e-9
 
 # Relative agreement with the loadstep bench. The committed design agrees within 3.1 % at every point and
-# edge, and the tight tolerance is what catches a model without the class-A cut-off (9 % at fs, 125 C, 1.5 V).
+# edge, and the tight tolerance is what catches a model without the class-A cut-off (11 % at fs, 125 C, 1.5 V).
 TOLERANCE = 0.25
 TIGHT = 0.05
 WORKERS = 3
@@ -226,8 +226,8 @@ def test_fault_without_cut_off_fails_tight_comparison(faulty_overshoot, bench):
     assert not excursion.within(faulty_overshoot, bench[("fs", 125, 1.5)][1], TIGHT)
 
 
-@pytest.mark.xfail(strict=True, reason="without the cut-off the overshoot at fs, 125 C, 1.5 V falls only 9 %, "
-                   "inside 25 %, because the slow path (R_CA (C_CA + C_X) about 2.6 us) and the N16 floor bound it")
+@pytest.mark.xfail(strict=True, reason="without the cut-off the overshoot at fs, 125 C, 1.5 V falls only 11 %, "
+                   "inside 25 %, because the slow path (R_CA (C_CA + C_X) about 2.8 us) and the N16 floor bound it")
 def test_fault_without_cut_off_fails_comparison(faulty_overshoot, bench):
     assert not excursion.within(faulty_overshoot, bench[("fs", 125, 1.5)][1], TOLERANCE)
 

@@ -182,3 +182,22 @@ def test_prediction_by_hand(mean):
         assert found.worst == pytest.approx(16e-3)
         rows = [line.split()[2] for line in found.table().splitlines()[2:4]]
         assert rows == ["MB", "MA"]
+
+
+def test_netlist_without_cascoded_loads(root, tmp_path):
+    # Point T10 of the fourth design round has plain-diode loads, so no M9 and M10
+    netlist = root / "tests" / "fixtures" / "point-t10.spice"
+    found = mismatch.predict(netlist, tmp_path)
+    names = {item.device.name for item in found.contributors}
+    print(f"T10: |mean| + 3 sigma {found.worst * 1e3:.2f} mV, Gm1 {found.gm1 * 1e6:.2f} uA/V")
+    assert names == set(mismatch.COUNTED) - {"M9", "M10"}
+    assert 0 < found.worst < 0.05
+
+
+@pytest.mark.parametrize("name", ["M17", "M26", "M32"])
+def test_missing_or_renamed_device_is_named(root, tmp_path, name):
+    text = (root / "ldo" / "ldo.spice").read_text()
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(text.replace(f"\nX{name} ", f"\nX{name}x "))
+    with pytest.raises(mismatch.MismatchError, match=rf"no device {name}\b"):
+        mismatch.read_netlist(renamed)

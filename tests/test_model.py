@@ -124,3 +124,71 @@ def test_phase_margin_needs_a_crossing():
     p = EXAMPLE.replace(Gm1=1e-12)
     with pytest.raises(ValueError, match="unity gain"):
         model.phase_margin(p)
+
+
+# The regulator's terms
+
+# Elements at fs, -40 C, 1.5 V and no load on the third operating point, rounded, and what the model gave
+# for them before the terms were added (K_1, K_E, phase margin in deg)
+COLD = model.Params(Gm1=35.6e-6, R_o1=39.2e6, C_o1=4.13e-12, Gm2=498e-6, R_o2=75.2e3, C_L=1e-9, C_FB=24.4e-12,
+                    C_CA=10.95e-12, R_CA=170e3, B=4.16, C_X=0.139e-12)
+BEFORE = {100e-12: (3.3851016305729402, 2.7137145932647306, 109.59697803696264),
+          1e-9: (1.3943126773891832, 1.3602677930471334, 56.712952836934846)}
+TERMS = {"tau_16": 8.5e-9, "Gm1_16": 17e-6, "G_F": 371e-6, "tau_F": 83e-9}
+
+
+@pytest.mark.parametrize("load", sorted(BEFORE))
+def test_terms_off_give_the_model_before_them(load):
+    from emmer import compensation
+
+    p = COLD.replace(C_L=load)
+    coefficients = model.exact(p)
+    found = (compensation.k1(coefficients), compensation.ke(coefficients), model.phase_margin(p)[0])
+    print(f"C_L {load * 1e12:g} pF: K_1 {found[0]:.6f}, K_E {found[1]:.6f}, phase margin {found[2]:.6f} deg")
+    assert found == pytest.approx(BEFORE[load], rel=1e-12)
+
+
+@pytest.mark.parametrize("on", [(), ("tau_16",), ("tau_16", "Gm1_16"), ("G_F",), ("G_F", "tau_F"), tuple(TERMS)])
+def test_terms_match_a_nodal_matrix(on):
+    # N16 and D4 as nodes with their own conductance and capacitance: M16 at 12 uA/V feeds M22 by B2 = 4,
+    # and M6 at 11.5 uA/V feeds M32 at 117 uA/V
+    p = COLD.replace(**{name: TERMS[name] for name in on})
+    b2, g16, g6, gm32 = 4.0, 12e-6, 11.5e-6, 117e-6
+    c16, c4, gm2 = p.tau_16 * g16, p.tau_F * g6, p.G_F * g6 / gm32
+    for omega in (10.0, 1e5, 8e5, 2.6e7, 1e9):
+        s = 1j * omega
+        matrix = np.array([
+            [1 / p.R_o1 + s * (p.C_o1 + p.C_FB), -s * p.C_FB, 0.0, -b2 * g16, 0.0],
+            [p.Gm2 - s * p.C_FB, 1 / p.R_o2 + s * (p.C_L + p.C_FB + p.C_CA), -s * p.C_CA, 0.0, gm32],
+            [0.0, -s * p.C_CA, 1 / p.R_CA + s * (p.C_CA + p.C_X), 0.0, 0.0],
+            [0.0, 0.0, -p.B / b2 / p.R_CA, g16 + s * c16, 0.0],
+            [0.0, 0.0, 0.0, 0.0, g6 + s * c4],
+        ])
+        drive = np.array([p.Gm1 - p.Gm1_16, 0.0, 0.0, p.Gm1_16 / b2, gm2])
+        vo = np.linalg.solve(matrix, drive)[1]
+        print(f"{'+'.join(on) or 'none'}, omega {omega:g} rad/s: |T| {abs(vo):.4g}")
+        assert model.transfer(p, s) == pytest.approx(-vo, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", sorted(TERMS))
+def test_each_term_moves_the_model(name):
+    # Gm1_16 needs the pole at N16 to matter, and tau_F needs G_F
+    base = COLD.replace(**{"tau_16": TERMS["tau_16"]} if name == "Gm1_16" else {"G_F": TERMS["G_F"]} if name == "tau_F" else {})
+    plain, moved = model.phase_margin(base)[0], model.phase_margin(base.replace(**{name: TERMS[name]}))[0]
+    print(f"{name}: phase margin {plain:.2f} deg without, {moved:.2f} deg with")
+    assert abs(moved - plain) > 0.1
+
+
+def test_exact_leaves_the_feedforward_out():
+    full = COLD.replace(**TERMS)
+    with_path, without = model.exact(full), model.exact(full.replace(G_F=0.0, tau_F=0.0))
+    assert (with_path.a1, with_path.a2, with_path.a3) == (without.a1, without.a2, without.a3)
+    assert with_path.T0 - without.T0 == pytest.approx(full.G_F * full.R_o2, rel=1e-9)
+    assert abs(model.exact(full).a3 / model.exact(COLD).a3 - 1.0) > 1e-3
+
+    # The feedforward's pole at D4 is among the poles of T(s)
+    assert min(abs(model.poles(full) + 1.0 / full.tau_F)) < 1e-6 / full.tau_F
+
+
+def test_paper_switches_every_term_off():
+    assert COLD.replace(**TERMS).paper() == COLD

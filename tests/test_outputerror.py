@@ -159,7 +159,8 @@ def test_r13_gain_against_the_predictor_gain(r13_gain, prediction):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "listed in tests/misses: R13's gain B / (Gm1 R_CA) leaves out the cascode degeneration of M29, "
-    "1 + gds29 / (gm30 + gmbs30), which the table estimate holds (1.17 from the tables, 1.13 in ngspice)"))
+    "1 + gds29 / (gm30 + gmbs30), which the table estimate holds (1.17 from the tables, 1.13 in ngspice), and "
+    "its Gm1 has the give of X1 and X2, which the estimate of the output error leaves out"))
 def test_r13_gain_against_the_estimate(here, coefficients, r13_gain):
     sigma_vt = coefficients[here.sized["M26"].model] / math.sqrt(
         here.sized["M26"].w * here.sized["M26"].fingers * here.sized["M26"].l)

@@ -85,3 +85,39 @@ def test_layout_rejects_short_channel(devices, tmp_path):
     with pytest.raises(ValueError, match="L = 300 nm"):
         cells.build("ldo_pass", bad, tmp_path / "ldo_pass.gds")
     assert not (tmp_path / "ldo_pass.gds").exists()
+
+
+def test_mim_corners_follow_the_specification_and_the_kit(root):
+    import re
+    import tomllib
+
+    from emmer import devices
+
+    # Each process corner of the specification names its cap corner, nominal where it names none
+    limits = tomllib.loads((root / "signoff" / "ldo.limits.toml").read_text())
+    named = {corner["process"]: corner.get("cap", "nom") for corner in limits["corner"]}
+    assert named == table.CAP_OF_PROCESS
+
+    # CA and DW of each cap corner as the kit gives them with corner_factor = 1
+    folder = devices.library().parent / "continuous"
+    for cap, (per_area, growth) in table.MIM_CORNERS.items():
+        text = (folder / f"parameters_cap_{cap}.spice").read_text()
+        found = {}
+        for name in ("ca", "dw"):
+            match = re.search(rf"^\.param sw_cap_mim_{name} = \{{(\S+?)\+corner_factor\*(\S+?)\}}", text, re.MULTILINE)
+            assert match, f"no sw_cap_mim_{name} in parameters_cap_{cap}.spice"
+            found[name] = float(match.group(1)) + float(match.group(2))
+        assert found["ca"] * 1e15 == pytest.approx(per_area, rel=1e-6)
+        assert found["dw"] * 1e6 == pytest.approx(growth, rel=1e-6)
+
+
+@pytest.mark.parametrize("process, expected", [("tt", 2.0 * 100.15 ** 2 * 1e-3), ("ss", 2.23 * 100.245 ** 2 * 1e-3),
+                                               ("ff", 1.78 * 100.055 ** 2 * 1e-3), ("fs", 2.0 * 100.15 ** 2 * 1e-3)])
+def test_mim_at_each_corner(process, expected):
+    assert table.mim_pf(100.0, 100.0, process) == pytest.approx(expected, rel=1e-12)
+    assert table.mim_scale(process) == pytest.approx(expected / (2.0 * 100.15 ** 2 * 1e-3), rel=0.01)
+
+
+def test_mim_of_an_unknown_corner_fails():
+    with pytest.raises(KeyError):
+        table.mim_pf(100.0, 100.0, "nokit")

@@ -34,21 +34,24 @@ POINTS = (TYPICAL, ("ss", -40, 1.2), ("sf", -40, 1.2), ("ff", 125, 1.5))
 LEAKY = ("fs", 125, 1.5)
 
 MISSES = {
-    (("ss", -40, 1.2), "R_o1"): "R_o1 is 33 to 35 % low up to 1 mA, where M19 and M22 have more gds per ampere than "
+    (("ss", -40, 1.2), "R_o1"): "R_o1 is 31 to 34 % low up to 1 mA, where M19 and M22 have more gds per ampere than "
                                 "in ngspice at their estimated VDS, and 4.1 times high at 10 mA, where ngspice has "
                                 "M21 in triode",
-    (("sf", -40, 1.2), "R_o1"): "R_o1 is 35 to 36 % low up to 1 mA for the same reason as at ss, -40 C, and 12 times "
+    (("sf", -40, 1.2), "R_o1"): "R_o1 is 34 to 35 % low up to 1 mA for the same reason as at ss, -40 C, and 12 times "
                                 "high at 10 mA, where ngspice has M21 in triode",
     (("ff", 125, 1.5), "R_o1"): "the gate of Mp is so close to VIN at no load and 0.1 mA that ngspice has M20 in "
                                 "triode, and R_o1 is 37 and 6 times high there, and 1.3 and 1.9 times at 1 and 10 mA",
+    (("sf", -40, 1.2), "Gm1"): "Gm1 is 21 to 24 % high, because ngspice's counts the output conductance of the "
+                               "pair at D1 and D2 and each mirror's loss through its cascode, and the estimate "
+                               "only the give of X1 and X2",
     (("ff", 125, 1.5), "Gm1"): "I_D1 + I_D2 is larger in ngspice than the 2 I_B of the design currents, and Gm1 is "
-                               "38 to 45 % low",
+                               "11 % low at no load and 18 to 22 % low from 0.1 to 10 mA",
     (("ff", 125, 1.5), "C_gd"): "Mp at 10 mA and VSD 0.5 V lies between the table rows at 0.4 and 0.8 V, and C_gd "
                                 "is 68 % high",
 }
 K_MISSES = {
-    ("ff", 125, 1.5): "Gm1 is 38 to 45 % low, so K_E is 1.32 to 1.58 times that of ngspice, which is the unsafe "
-                      "side, and K_1 at no load and 1 nF is 14 % low",
+    ("ff", 125, 1.5): "Gm1 is 11 to 22 % low, so K_E is 1.13 to 1.25 times that of ngspice, which is the unsafe "
+                      "side, and K_1 at no load and 1 nF is 16 % low",
 }
 
 
@@ -180,8 +183,8 @@ def test_k_against_ngspice(tables, candidate, extracted, caps, point):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed in tests/misses: Gm1 from the design currents is about half that of ngspice at fs, 125 C, 1.5 V, where "
-    "the no-load balance raises I_D2"))
+    "listed in tests/misses: at fs, 125 C, 1.5 V the gate of Mp sits so close to VIN that ngspice has M20 in "
+    "triode, and R_o1 from the tables is 162 times that of ngspice at no load and 28 times at 0.1 mA"))
 def test_leaky_corner_against_ngspice(tables, candidate, extracted, caps):
     estimated = estimate_at(tables, candidate, extracted, LEAKY)
     for name in FIELDS:
@@ -206,7 +209,7 @@ def test_doubled_transconductance_fails_the_k_check(tables, candidate, extracted
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed in tests/misses: C_X moves by 11 % between the cascode VDS of 0.2 and 0.45 V, through the drain "
+    "listed in tests/misses: C_X moves by 9 % at ss, -40 C between the cascode VDS of 0.2 and 0.45 V, through the drain "
     "capacitance of M27 and M35"))
 def test_cascode_vds_matters_little(tables, candidate, extracted, monkeypatch):
     # The cascodes and M35 are looked up at a fixed VDS, and 0.2 to 0.45 V must move no parameter by 5 %

@@ -36,6 +36,10 @@ LEFT_OUT = ("M5", "M6", "Mp")
 COUNTED = tuple(name for _, names in GROUPS for name in names)
 PROBED = (*COUNTED, "M5", "M6")
 
+# A netlist may leave a cascode out (the plain-diode loads have no M9 and M10), and every other device
+# that the prediction counts must be there
+NEEDED = tuple(name for name in COUNTED if name not in CASCODES)
+
 LINE = re.compile(r"^X(M\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)"
                   r"\s+W=(\S+)\s+L=(\S+)\s+mult=(\d+)\s+m=(\d+)\s*$")
 
@@ -131,10 +135,15 @@ def read_netlist(path):
             found[name] = Device(name, model, match.group(3), float(w), float(l), int(mult))
         except ValueError:
             raise MismatchError(f"{path}:{number}: cannot read the size of {name}: {line}") from None
-    missing = [name for name in (*COUNTED, *LEFT_OUT) if name not in found]
+    missing = [name for name in (*NEEDED, *LEFT_OUT) if name not in found]
     if missing:
-        raise MismatchError(f"{path}: no device {', '.join(missing)}")
+        raise MismatchError(f"{path}: no device {', '.join(missing)}, which the prediction needs")
     return found
+
+
+def cascodes(table):
+    """Cascode and the device under it, for the cascodes that the netlist has."""
+    return {cascode: main for cascode, main in CASCODES.items() if cascode in table}
 
 
 def _kit_folder():
@@ -195,7 +204,8 @@ iload out 0 {load:g}
 def operating_point(netlist, folder, corner="tt", temp=27, vin=1.2, load=1e-3):
     """Device quantities, the output error and the closed-loop output resistance at one point."""
     table = read_netlist(netlist)
-    names = [probe(table[name], quantity) for name in PROBED for quantity in (*QUANTITIES, *BIAS)]
+    probed = [name for name in PROBED if name in table]
+    names = [probe(table[name], quantity) for name in probed for quantity in (*QUANTITIES, *BIAS)]
     prints = "\n".join(f"print {name}" for name in names)
     deck = _header(f"Operating point for the output error, {corner}, {temp} C, VIN {vin:g} V, {load:g} A",
                    corner, temp, vin, load, netlist) + f"""
@@ -215,8 +225,8 @@ print stepped_v
 """
     text = simulate.run({"operating": deck}, folder, workers=1)["operating"]
     values = simulate.values(text, ["error_v", "stepped_v", *names], source=f"{folder}/operating")
-    point = {name: {quantity: abs(values[probe(table[name], quantity)]) for quantity in QUANTITIES} for name in PROBED}
-    bias = {name: {quantity: values[probe(table[name], quantity)] for quantity in BIAS} for name in PROBED}
+    point = {name: {quantity: abs(values[probe(table[name], quantity)]) for quantity in QUANTITIES} for name in probed}
+    bias = {name: {quantity: values[probe(table[name], quantity)] for quantity in BIAS} for name in probed}
     for name, equivalent in gate_equivalents(table, bias, folder, corner, temp).items():
         point[name]["equivalent"] = equivalent
     r_out = (values["error_v"] - values["stepped_v"]) / LOAD_STEP
@@ -267,7 +277,8 @@ def gains(point, r_out, table):
     gm = {name: values["gm"] for name, values in point.items()}
 
     # Through its cascode a device delivers less than gm, which matters where the cascode leaves it in triode (M26, M29)
-    for cascode, main in CASCODES.items():
+    present = cascodes(table)
+    for cascode, main in present.items():
         own = point[cascode]
         gm[main] /= 1 + point[main]["gds"] / (own["gm"] + own["gmbs"] + own["gds"])
 
@@ -306,14 +317,14 @@ def gains(point, r_out, table):
     result = {name: -value / gm1 for name, value in change.items()}
 
     # A cascode moves the drain of the device under it, which changes that device's current by its gds
-    for cascode, main in CASCODES.items():
+    for cascode, main in present.items():
         own = point[cascode]
         follows = own["gm"] / (own["gm"] + own["gmbs"] + own["gds"])
         result[cascode] = result[main] * follows * point[main]["gds"] / point[main]["gm"]
 
     # Add the cascode gates, VCP from M34 into the diode M33 and VCN from M11 into the diode M12
-    vcp = sum(result[name] for name in CASCODES if table[name].gate == "VCP")
-    vcn = sum(result[name] for name in CASCODES if table[name].gate == "VCN")
+    vcp = sum(result[name] for name in present if table[name].gate == "VCP")
+    vcn = sum(result[name] for name in present if table[name].gate == "VCN")
     result["M33"] = -vcp
     result["M34"] = -vcp * gm["M34"] / gm["M33"]
     result["M12"] = -vcn
@@ -335,7 +346,7 @@ def predict(netlist, folder="build/mismatch", corner="tt", temp=27, vin=1.2, loa
     gain, gm1 = gains(point, r_out, table)
     contributors = [Contributor(group, table[name], sigma_vt(table[name], coefficients), point[name]["equivalent"],
                                 point[name]["gm"] / point[name]["id"], gain[name])
-                    for group, names in GROUPS for name in names]
+                    for group, names in GROUPS for name in names if name in table]
     return Prediction(mean, gm1, point["M1"]["gm"] / point["M1"]["id"], r_out, contributors)
 
 
@@ -421,7 +432,8 @@ def main(argv=None):
     checked = None
     if args.check:
         print("mismatch: dc run with a 1 mV source on each counted gate", flush=True)
-        checked = gate_sensitivities(args.netlist, COUNTED, Path(args.out) / "check")
+        counted = read_netlist(args.netlist)
+        checked = gate_sensitivities(args.netlist, [name for name in COUNTED if name in counted], Path(args.out) / "check")
     coefficients = {model: matching(model) for model in MODELS}
     print("\nOutput error VOUT - VREF, tt, 27 C, VIN 1.2 V, 1 mA, unity gain")
     print("  kit threshold matching: "

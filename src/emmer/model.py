@@ -1,7 +1,6 @@
 """Small-signal model of Fig. 2"""
 
 import dataclasses
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,23 +8,26 @@ from scipy import optimize
 
 from emmer import nodal
 
-
-FEEDFORWARD = ("G_F", "omega_F")
+PAPER = ("Gm1", "R_o1", "C_o1", "Gm2", "R_o2", "C_L", "C_FB", "C_CA", "R_CA", "B", "C_X")
+TERMS = ("tau_16", "Gm1_16", "G_F", "tau_F")
 
 
 @dataclass(frozen=True)
 class Params:
-    """Elements of Fig. 2 in SI units. Any field may be a numpy array.
+    """Elements of Fig. 2 in SI units, and the regulator's terms that Fig. 2 leaves out. Any field may be
+    a numpy array.
 
-    C_X is the capacitance at the current amplifier's input (node CA), which
-    the reference paper leaves out. Keep it at zero to get the paper's model.
+    C_X is the capacitance at the current amplifier's input (node CA), which the reference paper leaves out.
 
-    G_F is a transconductance from the input straight to the output node, with
-    a pole at omega_F, which Fig. 2 does not have either. On the regulator it is
-    the minimum load M32, whose gate D4 carries I_D2 through the shunt M6. The
-    path adds zeros and the pole omega_F but leaves the three poles of Fig. 2,
-    so exact() and with it K_1 and K_E leave it out, while transfer(), poles()
-    and phase_margin() take it in. Keep G_F at zero to get Fig. 2.
+    tau_16 is the time constant of node N16, the input of the second current amplifier (the gates of M16
+    and M22). Both the first amplifier's current and the part Gm1_16 of Gm1 that comes from I_D1 pass it on
+    their way to the EA output, so it is a pole inside the internal loop.
+
+    G_F is the transconductance of the minimum load M32 from the input to the output node. I_D2 flows
+    through the shunt M6, whose gate D4 M32 shares, so G_F = gm32 gm2 / gm6, after the pole of D4 at
+    1 / tau_F. The path adds zeros and that pole but leaves the poles of the loop alone.
+
+    Every term is off at zero, which gives the paper's model.
     """
 
     Gm1: float
@@ -39,13 +41,18 @@ class Params:
     R_CA: float
     B: float
     C_X: float = 0.0
+    tau_16: float = 0.0
+    Gm1_16: float = 0.0
     G_F: float = 0.0
-    omega_F: float = math.inf
+    tau_F: float = 0.0
 
     def values(self):
-        """The elements of Fig. 2, in the order of the nodal functions."""
-        return tuple(np.asarray(getattr(self, field.name), dtype=float) for field in dataclasses.fields(self)
-                     if field.name not in FEEDFORWARD)
+        """Every element, in the order of the nodal functions."""
+        return tuple(np.asarray(getattr(self, field.name), dtype=float) for field in dataclasses.fields(self))
+
+    def paper(self):
+        """The same elements with the regulator's terms off."""
+        return self.replace(**{name: 0.0 for name in TERMS})
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
@@ -64,13 +71,18 @@ class Coefficients:
 
 
 def exact(params):
-    """Coefficients of the nodal solution."""
-    d0, d1, d2, d3 = nodal.denominator(*params.values())
+    """Coefficients of the nodal solution.
+
+    a1 to a3 are the first coefficients of the loop's own denominator, with the pole at N16 and without
+    the feedforward path, whose pole lies outside the loop. With tau_16 they leave out the fourth-order
+    term. The zeros are those of Fig. 2 alone.
+    """
+    d0, d1, d2, d3 = nodal.loop_denominator(*params.values())[:4]
     n0 = nodal.numerator(*params.values())[0]
 
     # Without C_CA the zero of the current amplifier goes to infinity
     with np.errstate(divide="ignore"):
-        z_lhp, z_rhp = nodal.zeros(*params.values())
+        z_lhp, z_rhp = nodal.zeros(*params.paper().values()[:len(PAPER)])
     return Coefficients(T0=n0 / d0, z_lhp=z_lhp, z_rhp=z_rhp, a1=d1 / d0, a2=d2 / d0, a3=d3 / d0)
 
 
@@ -93,31 +105,9 @@ def omitted_a2(params):
     return -p.B * p.C_CA * p.C_FB * p.R_o1 * p.R_o2
 
 
-def _product(first, second):
-    """Product of two polynomials, each given from its constant term up."""
-    terms = [0.0] * (len(first) + len(second) - 1)
-    for i, a in enumerate(first):
-        for j, b in enumerate(second):
-            terms[i + j] = terms[i + j] + a * b
-    return terms
-
-
 def polynomials(params):
-    """Numerator and denominator of T(s) from the constant term up, the feedforward path included.
-
-    A current G_F vin / (1 + s/omega_F) drawn from the output sees the output impedance of Fig. 2,
-    R_o2 (1 + s R_o1 (C_o1 + C_FB)) (1 + s R_CA (C_CA + C_X)) / d(s), and adds to n(s) / d(s).
-    """
-    p = params
-    numerator = list(nodal.numerator(*p.values()))
-    denominator = list(nodal.denominator(*p.values()))
-    path = [p.G_F * p.R_o2 * term
-            for term in _product([1.0, p.R_o1 * (p.C_o1 + p.C_FB)], [1.0, p.R_CA * (p.C_CA + p.C_X)])]
-
-    # A pole at infinity leaves a zero leading term, which np.roots drops
-    lag = [1.0, 1.0 / np.asarray(p.omega_F, dtype=float)]
-    numerator = [main + extra for main, extra in zip(_product(numerator, lag), path + [0.0])]
-    return numerator, _product(denominator, lag)
+    """Numerator and denominator of T(s) from the constant term up, every term included."""
+    return list(nodal.numerator(*params.values())), list(nodal.denominator(*params.values()))
 
 
 def transfer(params, s):
@@ -138,7 +128,7 @@ def poles(params):
 
 def phase_margin(params, low=1e-3, high=1e13, per_decade=100):
     """Least phase margin over the unity-gain crossings of the exact T(s), and its frequency in rad/s."""
-    numerator, denominator = polynomials(params)
+    numerator, denominator = (np.array([float(term) for term in terms]) for terms in polynomials(params))
     zeros, roots = _roots(numerator), _roots(denominator)
     sign = np.angle(float(numerator[0]) / float(denominator[0]))
 
@@ -148,7 +138,8 @@ def phase_margin(params, low=1e-3, high=1e13, per_decade=100):
         return sign + sum(np.angle(1.0 - s / zero) for zero in zeros) - sum(np.angle(1.0 - s / pole) for pole in roots)
 
     def log_gain(log_omega):
-        return np.log(np.abs(transfer(params, 1j * 10.0**log_omega)))
+        s = 1j * 10.0**log_omega
+        return np.log(np.abs(np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)))
 
     grid = np.linspace(np.log10(low), np.log10(high), int(per_decade * np.log10(high / low)) + 1)
     gain = log_gain(grid)
@@ -161,26 +152,3 @@ def phase_margin(params, low=1e-3, high=1e13, per_decade=100):
         omega = 10.0**log_omega
         margins.append((float(np.degrees(phase(omega))) + 180.0, omega))
     return min(margins)
-
-
-# Feedforward path of the regulator
-SHUNT_NODE = {"gate": ("M6", "M32"), "drain": ("M4", "M8")}
-
-
-def feedforward(point):
-    """G_F and omega_F from device quantities at one operating point, {name: {quantity: value}}.
-
-    A change of I_D2 flows through the shunt M6, and M32 copies it onto the output by gm32 / gm6.
-    M6 also sets the conductance of D4, which holds the gates of M6 and M32 and the drains of M4 and M8.
-    """
-    try:
-        gm = {name: float(point[name]["gm"]) for name in ("M2", "M6", "M32")}
-        capacitance = sum(float(point[name][quantity]) for name in SHUNT_NODE["gate"]
-                          for quantity in ("cgg", "cgso", "cgdo", "cgbo"))
-        capacitance += sum(abs(float(point[name]["cdd"])) for name in SHUNT_NODE["drain"])
-    except KeyError as error:
-        raise ValueError(f"the feedforward path needs {error.args[0]} at the operating point") from error
-    if not all(np.isfinite(value) and value > 0.0 for value in (*gm.values(), capacitance)):
-        raise ValueError(f"the feedforward path needs positive gm and capacitance, got gm {gm} and "
-                         f"{capacitance:g} F at D4")
-    return gm["M32"] / gm["M6"] * gm["M2"], gm["M6"] / capacitance

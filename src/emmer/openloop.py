@@ -211,20 +211,24 @@ def fit(frequency, transfer, returned, point, iterations=ITERATIONS, above=BAND_
     return result
 
 
+def fit_bands(frequency, transfer, returned, point, iterations=ITERATIONS):
+    """The fit over the first band, or over the wider ones in turn where it leaves a right-half-plane pole."""
+    try:
+        return fit(frequency, transfer, returned, point, iterations)
+    except RightHalfPlane as error:
+        first = error
+    for above in WIDER_BANDS_ABOVE_UNITY:
+        try:
+            return fit(frequency, transfer, returned, point, iterations, above)
+        except FitError:
+            continue
+    raise first
+
+
 def fit_point(folder, point, iterations=ITERATIONS):
     """The fit of one point of the bench, with the point named in any failure."""
     try:
-        data = read(Path(folder) / file_name(point))
-        try:
-            return fit(*data, point, iterations)
-        except RightHalfPlane as error:
-            first = error
-        for above in WIDER_BANDS_ABOVE_UNITY:
-            try:
-                return fit(*data, point, iterations, above)
-            except FitError:
-                continue
-        raise first
+        return fit_bands(*read(Path(folder) / file_name(point)), point, iterations)
     except FitError as error:
         raise FitError(f"{point}: {error}") from None
 

@@ -179,9 +179,15 @@ def run(targets_path, tables_path=None, out=None, cache="build/smallsignal", wor
     lines.append(f"  Exact model on the ngspice operating points: C_CA = {found_caps['C_CA'] * 1e12:.2f} pF, "
                  f"C_SM = {found_caps['C_SM'] * 1e12:.2f} pF, C_CA + C_SM {total * 1e12:.1f} pF, "
                  f"{total * exact.MIM_HIGH * 1e12:.1f} pF at the MIM high corner")
-    lines.append(f"  least K_1 {found_caps['K_1']:.3f} at {_caps_where(found_caps['K_1_at'])}")
-    lines.append(f"  least K_E {found_caps['K_E']:.3f} at {_caps_where(found_caps['K_E_at'])}")
+    lines.append(f"  least K_1 {found_caps['K_1']:.3f} at {_caps_where(found_caps['K_1_at'])}, as the openloop bench "
+                 f"fits it; {found_caps['loop_K_1']:.3f} at {_caps_where(found_caps['loop_K_1_at'])} from the "
+                 f"loop's own denominator")
+    lines.append(f"  least K_E {found_caps['K_E']:.3f} at {_caps_where(found_caps['K_E_at'])}, as fitted; "
+                 f"{found_caps['loop_K_E']:.3f} at {_caps_where(found_caps['loop_K_E_at'])} from the denominator")
     lines.append(f"  least phase margin {found_caps['PM']:.1f} deg at {_caps_where(found_caps['PM_at'])}")
+    if found_caps["unread"]:
+        lines.append(f"  the fit left a right-half-plane pole at {len(found_caps['unread'])} points, which take K_1 "
+                     f"and K_E of the denominator: " + "; ".join(_caps_where(where) for where in found_caps["unread"]))
     caps = {"C_CA": found_caps["C_CA"], "C_SM": found_caps["C_SM"]}
 
     # Load steps on the excursion model at every point, into the larger C_L

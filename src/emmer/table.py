@@ -8,6 +8,11 @@ from pathlib import Path
 MIM_FF_PER_UM2 = 2.0
 MIM_DW_UM = 0.15
 
+# CA in fF/um2 and DW in um of the kit's cap_nom, cap_high and cap_low, and the cap corner that goes with
+# each process corner in signoff/ldo.limits.toml
+MIM_CORNERS = {"nom": (2.0, 0.15), "high": (2.23, 0.245), "low": (1.78, 0.055)}
+CAP_OF_PROCESS = {"tt": "nom", "ss": "high", "ff": "low", "sf": "nom", "fs": "nom"}
+
 REQUIRED = {
     "bias": {"i_bias_ua": float, "i_b_ua": float, "i_ca_ua": float, "i_l_min_ua": float, "b1": float, "b2": float},
     "pass": {"model": str, "w_um": float, "l_um": float, "finger_w_um": float, "rows": int, "i_max_ma": float},
@@ -83,6 +88,17 @@ def pass_fingers(table):
     if abs(fingers - round(fingers)) > 1e-6:
         raise ValueError(f"W = {spec['w_um']} um is no whole number of {spec['finger_w_um']} um fingers")
     return int(round(fingers))
+
+
+def mim_pf(w_um, l_um, process="tt"):
+    """Capacitance of a cap_mim_m3_1 plate at the cap corner of a process corner, in pF."""
+    per_area, growth = MIM_CORNERS[CAP_OF_PROCESS[process]]
+    return per_area * (w_um + growth) * (l_um + growth) * 1e-3
+
+
+def mim_scale(process):
+    """Capacitance per area at the cap corner of a process corner against nominal."""
+    return MIM_CORNERS[CAP_OF_PROCESS[process]][0] / MIM_CORNERS["nom"][0]
 
 
 def mim_side_um(c_pf):

@@ -15,7 +15,8 @@ LOADS = (0.0, 1e-4, 1e-3, 1e-2)
 # Main device of each low-voltage cascode, and its cascode
 CASCODES = {"M17": "M9", "M18": "M10", "M13": "M14", "M19": "M20", "M26": "M27", "M29": "M30", "M16": "M15",
             "M22": "M21"}
-NEEDED = ("Mp", "M1", "M2", "M11", "M12", "M25", "M32", "M33", "M35", *CASCODES, *CASCODES.values())
+NEEDED = ("Mp", "M1", "M2", "M3", "M4", "M5", "M6", "M8", "M11", "M12", "M25", "M32", "M33", "M35", "M36", *CASCODES,
+          *CASCODES.values())
 CASCODE_VDS = 0.3
 VSB_STEP = 0.05
 EDGE = 1e-9
@@ -236,10 +237,18 @@ def _corner(block, vin, load, sink, bias):
     gm1 = gm("M1", i_b, vds1, x1)
     gm2 = gm("M2", i_b, vds1, x1)
 
+    # X1 gives way to the pair's current through the follower M3 and the shunt M5, by the same share on
+    # both sides at balance
+    vgs5 = look("vgs", "M5", 2 * i_b, x1)
+    whole1 = gm1 + block.gmbs("M1", i_b, vds1, x1) + total("gds", "M1", i_b, vds1, x1)
+    whole3 = (gm("M3", i_b, vgs5 - x1, x1) + block.gmbs("M3", i_b, vgs5 - x1, x1)
+              + total("gds", "M3", i_b, vgs5 - x1, x1))
+    give = 1.0 + whole1 * total("gds", "M3", i_b, vgs5 - x1, x1) / (gm("M5", 2 * i_b, x1) * whole3)
+
     # Mirror both halves of the pair into the EA output
     mirror = {name: gm(name, current, vds[name]) for name, current in currents.items()}
     gm1_total = (mirror["M19"] / mirror["M18"] * gm2
-                 + mirror["M13"] / mirror["M17"] * mirror["M22"] / mirror["M16"] * gm1)
+                 + mirror["M13"] / mirror["M17"] * mirror["M22"] / mirror["M16"] * gm1) / give
 
     # Look up the pass device at VOUT = VREF, and the sink
     current = load + sink
@@ -265,6 +274,21 @@ def _corner(block, vin, load, sink, bias):
     c_x = (total("cgg", "M26", i_ca, vds["M26"]) + total("cgg", "M29", b1 * i_ca, vds["M29"])
            + total("cgd", "M27", i_ca, vsg26 - vds["M26"], vds["M26"])
            + total("cgd", "M35", i_ca, vin - vsg26 - CASCODE_VDS, CASCODE_VDS))
+    # N16: the gates of M16 and M22 and the drains of the four cascodes on it
+    vgs16 = look("vgs", "M16", i_b / 2, vds["M16"])
+    c_16 = (total("cgg", "M16", i_b / 2, vds["M16"]) + total("cgg", "M22", pull, vds["M22"])
+            + total("cgd", "M14", i_b / 2, vin - vds["M13"] - vgs16, vds["M13"])
+            + total("cgd", "M15", i_b / 2, vgs16 - vds["M16"], vds["M16"])
+            + total("cgd", "M30", b1 * i_ca, vin - vds["M29"] - vgs16, vds["M29"])
+            + total("cgd", "M36", b1 * i_ca, vgs16 - CASCODE_VDS, CASCODE_VDS))
+    down_half = mirror["M13"] / mirror["M17"] * mirror["M22"] / mirror["M16"] * gm1 / give
+
+    # M32 copies the shunt M6, which carries I_B + I_D2, and D4 settles by the loop of M4 and M6
+    vgs6 = look("vgs", "M6", 2 * i_b, x1)
+    gm4, gm6 = gm("M4", i_b, vgs6 - x1, x1), gm("M6", 2 * i_b, x1)
+    c_d4 = (total("cgg", "M6", 2 * i_b, x1) + total("cgg", "M32", sink, vref)
+            + total("cgd", "M4", i_b, vgs6 - x1, x1) + total("cgd", "M8", i_b, vin - vgs6))
     return {"Gm1": gm1_total, "R_o1": 1.0 / (up + down), "C_o1": c_o1, "Gm2": gm_p, "R_o2": r_o2, "C_gd": c_gd,
             "R_CA": 1.0 / mirror["M26"], "B": mirror["M29"] / mirror["M26"] * mirror["M22"] / mirror["M16"],
-            "C_X": c_x, "I_p": current}
+            "C_X": c_x, "I_p": current, "tau_16": c_16 / mirror["M16"], "Gm1_16": down_half,
+            "G_F": gm("M32", sink, vref) / gm6 * gm2 / give, "tau_F": c_d4 * (gm2 + gm4) / (gm4 * gm6)}

@@ -73,6 +73,7 @@ Other targets:
 | `make size-commit` | Rewrites `ldo/devices.toml` after a change of the targets. Run `make netlist-commit` after it |
 | `make mc` | Runs the offset bench over `SAMPLES` mismatch samples (300 by default) at tt with the fixed seed `MC_SEED` (1), outside CI, and writes the mean, sigma and abs(mean) + 3 sigma of the output error to `build/mc/report.txt`. 300 samples take about 11 s on 8 cores |
 | `make crossings` | Runs `emmer crossings` outside CI: the loop, openloop and loadstep benches at every corner, -40, 27 and 125 C and VIN 1.2, 1.35 and 1.5 V, at loads of 0 to 10 mA (seven) and C_L of 100, 220, 470 and 1000 pF, on `CROSSINGS_WORKERS` ngspice processes (4 by default). Writes the least phase margin and K_1 and the largest undershoot and overshoot, each with its point, to `build/crossings/report.txt`, and every point to `points.csv` and `steps.csv` beside it. It takes about 7 minutes on 4 workers |
+| `make agreement` | Runs `python -m emmer.agreement`: the loop and openloop benches through `signoff sim` at the least points of the k1 and phase_margin rows (sf, -40 C, 1.2 V; ss, 125 C, 1.2 V; fs and ff, -40 C, 1.5 V), no load, 100 pF and 1 nF, on the committed netlist and on the study point `tests/fixtures/point-t10.spice`, against the exact model with and without the regulator's terms. Writes `build/agreement/report.txt`. It takes about 20 s on 4 workers |
 | `make op` | Runs `emmer op`: an operating point at every corner and temperature, compared with the sizing, written into `doc/design.rst` |
 | `make netlist-commit` | Rewrites the committed netlists in `ldo/` after a change of the device table |
 | `make paper` | Works the example of Section V of the paper (`emmer paper`) and prints the tool's values beside the printed ones |
@@ -94,7 +95,10 @@ Python 3.11 interpreter.
    the output error on a table estimate, and scores the compensation on
    another. It then confirms C_CA and C_SM of the best candidates on the exact
    model of the paper's Fig. 2 with the regulator's own small-signal
-   parameters from 30 ngspice runs each (cached in `build/smallsignal`). For
+   parameters from 30 ngspice runs each (cached in `build/smallsignal`), with
+   the pole at N16 and the feedforward of the minimum load M32 that the
+   regulator adds, and with K_1 and K_E read from the model as the openloop
+   bench's fit reads them. For
    the first that holds, it predicts the undershoot and overshoot of the load
    step at every point with the excursion model (`src/emmer/excursion.py`,
    one ngspice surface run a point) and writes `ldo/devices.toml`. A search without a feasible
