@@ -16,18 +16,20 @@ Stage times
 
 The run below was made on this machine (8 cores, 24 GiB) from a fresh clone
 of main beside ``../shared``, with ``CI=true taskset -c 0,1 bash .ci/run``, at
-the commit "Analog core layout: ldo_ea, ldo_b2, ldo_b1 and ldo_bias in common
-centroid ...". The Debian packages were already installed, so the apt stage
-only checked them. The pip downloads are part of the venv stage, because the
-empty ``HOME`` leaves pip without a cache. A study of the extracted blocks
-ran on the other six cores at the same time.
+the commit "Exact model: the pole at N16 and the feedforward of M32 as named
+terms ...". The Debian packages were already installed, so the apt stage only
+checked them. The pip downloads are part of the venv stage, because the empty
+``HOME`` leaves pip without a cache. Nothing else ran on cores 0 and 1 during
+the run.
 
 The test stage first builds the transistor tables (``make tables``, about
-200 s on two cores), then runs pytest (1019 tests and 16 expected failures,
-618 s). pytest holds ``emmer check-model`` on five cases, the full search of
+180 s on two cores), then runs pytest (1083 tests and 15 expected failures,
+804 s). pytest holds ``emmer check-model`` on five cases, the full search of
 ``emmer size`` once (the committed device table must be what it writes) and
 narrowed copies of it many times, the ngspice confirmations of the
-compensation, the excursion model against the loadstep bench, ``emmer op``
+compensation, the exact model against the loop and openloop benches at the
+least points on the committed netlist and on study point T10 (16 ``signoff
+sim`` runs), the excursion model against the loadstep bench, ``emmer op``
 once, one run of each bench, the single-device mismatch checks, a 40-sample
 run of the offset bench, and the layout rule script on the generated cells and
 on synthetic ones. The build stage runs ``make size`` again, warm, and draws
@@ -48,27 +50,27 @@ extraction of the six cells and the four planted layout faults.
    * - tools
      - 0
    * - venv
-     - 19
+     - 24
    * - test
-     - 799
+     - 984
    * - build
-     - 200
+     - 313
    * - rules
-     - 10
+     - 7
    * - pending, misses
      - 0
    * - signoff
-     - 685
+     - 357
    * - Whole run
-     - 1713
+     - 1685
 
-The clean-clone run of the commit before it ("excursion: drop an unused
-constant, imports at the top") took 1394 s: 824 s of test (923 tests and
-16 expected failures, pytest 598 s), 180 s of build and 360 s of signoff.
-In the run above the spec check alone took 635 s and the new cells' DRC,
-LVS, extraction and faults about 110 s. Both runs shared the machine with
-other work on the other six cores, which was not the same in the two, so the
-signoff stages differ by more than the new checks explain.
+The clean-clone run of "Analog core layout: ldo_ea, ldo_b2, ldo_b1 and
+ldo_bias in common centroid ..." took 1713 s (test 799 s, build 200 s,
+signoff 685 s) while a study ran on the other six cores, and a later run of
+the tidy-up commit after it took 2144 s on a slower day of this machine. The
+exact model's terms made the compensation slower (the fit of the model at the
+benches' loads, and the larger nodal polynomials), which shows in the build
+stage, and the agreement test with its 16 bench runs takes 22 s on two cores.
 
 An earlier run, at the commit that introduced the search, took 2332 s,
 because one test of the compensation ran the full search with its
@@ -79,8 +81,8 @@ Budget
 ------
 
 The whole run must end within 60 minutes on two cores. Today it takes about
-29 minutes, a little under half of it in the test stage and about 40 percent
-in signoff. The planted faults of
+28 minutes, 58 percent of it in the test stage and about 21 percent in
+signoff. The planted faults of
 the plan add about 85 bench runs, which at the signoff stage's cost of about
 2.7 s a run on two cores (225 runs in 597 s) would add about 4 minutes. Later
 issues record their own times in this table.
@@ -89,11 +91,12 @@ Search of emmer size
 --------------------
 
 ``emmer size`` runs its search on the transistor tables in one Python process
-and its ngspice confirmations on the workers. Both runs below were made on
+and its ngspice confirmations on the workers. The runs below were made on
 this machine with ``emmer size --dry --workers 2`` on the committed targets
 (160 candidates), held to six cores by ``taskset`` while a CI run used the
 other two, the first with an empty operating-point cache and the second with
-the cache that the first left.
+the cache that the first left. They were made before the exact model gained
+its two terms.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +112,13 @@ the cache that the first left.
    * - Warm
      - 1 min 55 s
      - The search and the two runs of the output-error prediction
+
+With the terms, ``emmer size`` on the committed targets, cold and with its
+workers on all eight cores of this machine and nothing else running, took
+5 min 13 s. One compensation on the ngspice parameters of a candidate takes
+about 2.2 s, against 5 s before the loop's own denominator was generated
+apart and the phase margin's polynomials were taken once a point. The warm
+run was not repeated.
 
 The search takes about 0.7 s a candidate. Most of it is the no-load balance,
 whose root finding calls the tables point by point. The scans of a table
