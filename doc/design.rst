@@ -341,7 +341,8 @@ must then hold a phase margin of at least 55 deg on the whole model at the
 40 points of least K_E, and K_1 >= 1.15 and K_E >= 1.3 as the openloop
 bench reads them: its own three-pole fit over its own sweep (40 points a
 decade from 1 mHz to 1 GHz) of the model's T(s), at the benches' four loads.
-The fit takes K at the points of least K_1 first and then at all of them.
+The fit takes the points from the least K_1 of the denominator up and stops at the first that
+misses a goal.
 Where the fit leaves a right-half-plane pole in every band, which happens
 at a few points at 10 mA, the point takes K of the denominator and
 ``emmer size`` names it. C_CA + C_SM must stay within 50 pF at the MIM high

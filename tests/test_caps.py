@@ -8,21 +8,9 @@ import sys
 
 import pytest
 
-from emmer import caps, simulate
+from emmer import agreement, caps, simulate
 
-CONFIG = """include = "signoff/ldo.limits.toml"
-name = "ldo"
-
-[library]
-cells = ["ldo"]
-layout = "build/gds/{cell}.gds"
-schematic = "ldo/{cell}.spice"
-
-[[cell]]
-name = "ldo"
-layout = ""
-ports = "VIN VSS VREF VFB VOUT IBIAS"
-
+CONFIG = agreement.SCHEMATIC_CONFIG + """
 [[bench]]
 name = "caps"
 command = ".venv/bin/python -m emmer.caps"

@@ -122,3 +122,19 @@ def test_a_point_that_the_fit_cannot_read_takes_the_loop_figures(extracted, capa
     assert unread == [where[0], where[1]]
     assert least["K_1"][0] == pytest.approx(min(loop[0][:2]), rel=1e-12)
     assert least["K_E"][0] == pytest.approx(min(loop[1][:2]), rel=1e-12)
+
+
+@pytest.mark.parametrize("floor, reads", [((2.0, 1.0), 1), ((1.0, 2.0), 2), ((1.0, 1.0), 3), (None, 3)])
+def test_fit_stops_at_the_first_point_below_its_floor(extracted, capacitors, monkeypatch, floor, reads):
+    arrays, where = exact.operating_set({("sf", -40, 1.2): extracted[("sf", -40, 1.2)]}, [1e-9])
+    figures = iter([(1.5, 3.0), (3.0, 1.5), (4.0, 4.0)])
+    read = []
+
+    def fitted(point):
+        read.append(point)
+        return next(figures)
+
+    monkeypatch.setattr(exact, "fitted_k", fitted)
+    least, _ = exact.least_fitted(arrays, where, *capacitors, [0, 1, 2], floor)
+    assert len(read) == reads
+    assert least["K_1"][0] == 1.5

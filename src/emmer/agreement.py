@@ -23,7 +23,8 @@ MODELS = {"paper": (), "G_F": ("G_F", "tau_F"), "N16": ("tau_16", "Gm1_16"), "al
 # The loop bench prints pm_deg for its loads and capacitors in this order
 LOOP_ORDER = tuple(f"{load}A_{capacitor}F" for load in ("0", "0.1m", "1m", "10m") for capacitor in ("100p", "1n"))
 
-CONFIG = """include = "signoff/ldo.limits.toml"
+# A signoff configuration of the schematic alone, for scratch copies of the project
+SCHEMATIC_CONFIG = """include = "signoff/ldo.limits.toml"
 name = "ldo"
 
 [library]
@@ -35,7 +36,9 @@ schematic = "ldo/{cell}.spice"
 name = "ldo"
 layout = ""
 ports = "VIN VSS VREF VFB VOUT IBIAS"
+"""
 
+CONFIG = SCHEMATIC_CONFIG + """
 [[bench]]
 name = "loop"
 deck = "ldo/benches/loop.spice"

@@ -65,10 +65,11 @@ def fitted_k(point):
     return result.k1, result.ke
 
 
-def least_fitted(arrays, where, c_ca, c_sm, points):
+def least_fitted(arrays, where, c_ca, c_sm, points, floor=None):
     """Least fitted K_1 and K_E over the given points, each with where it lies, and the points whose fit
     failed. At 10 mA the fit can leave a right-half-plane pole in every band, and such a point takes K_1
-    and K_E of the loop's own denominator instead."""
+    and K_E of the loop's own denominator instead. With floor = (K_1, K_E) the pass stops at the first
+    point below either, so give the points of least K first."""
     least = {"K_1": (math.inf, None), "K_E": (math.inf, None)}
     unread = []
     for index in points:
@@ -82,6 +83,8 @@ def least_fitted(arrays, where, c_ca, c_sm, points):
         for name, value in (("K_1", k1), ("K_E", ke)):
             if value < least[name][0]:
                 least[name] = (float(value), where[index])
+        if floor is not None and (k1 < floor[0] or ke < floor[1]):
+            break
     return least, unread
 
 
@@ -95,7 +98,6 @@ def _least_margin(arrays, where, c_ca, c_sm, points):
 
 
 PM_POINTS = 40
-FIT_POINTS = 40
 
 
 def compensate_exact(extracted, targets):
@@ -103,7 +105,7 @@ def compensate_exact(extracted, targets):
 
     The grid is screened on K_1 and K_E of the loop's own denominator at every point. A pair that passes must
     then hold the phase margin at the points of least K_E, which is where the external loop is weakest, and
-    K_1 and K_E as the openloop bench fits them at its own loads, first where K_1 is least and then at all.
+    K_1 and K_E as the openloop bench fits them at its own loads, taken from the least K_1 up.
     """
     spec, goals = targets["spec"], targets["compensation"]
     arrays, where = operating_set(extracted, spec["c_load"])
@@ -117,8 +119,10 @@ def compensate_exact(extracted, targets):
         scores = np.minimum(np.min(k1, axis=1) / goals["k1_min"], np.min(ke, axis=1) / goals["ke_min"])
         candidates += [(c_ca + c_sm, float(score), c_ca, c_sm) for c_sm, score in zip(sms, scores)]
 
+    floor = (goals["k1_min"], goals["ke_min"])
+
     def holds(fitted):
-        return fitted["K_1"][0] >= goals["k1_min"] and fitted["K_E"][0] >= goals["ke_min"]
+        return fitted["K_1"][0] >= floor[0] and fitted["K_E"][0] >= floor[1]
 
     # Cheapest first among those that hold K_1 and K_E, then the phase margin and the fit
     feasible = sorted(entry for entry in candidates if entry[1] >= 1.0 and entry[0] <= limit)
@@ -130,9 +134,7 @@ def compensate_exact(extracted, targets):
         margin = _least_margin(arrays, where, c_ca, c_sm, np.argsort(ke)[:PM_POINTS])
         if margin[0] < goals["pm_min"]:
             continue
-        if not holds(least_fitted(arrays, where, c_ca, c_sm, every[np.argsort(k1[every])][:FIT_POINTS])[0]):
-            continue
-        fitted, unread = least_fitted(arrays, where, c_ca, c_sm, every)
+        fitted, unread = least_fitted(arrays, where, c_ca, c_sm, every[np.argsort(k1[every])], floor)
         if holds(fitted):
             chosen = (c_ca, c_sm)
             break

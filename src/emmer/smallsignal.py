@@ -108,9 +108,14 @@ def parse(text, source, table):
     return points
 
 
+def _whole(device):
+    """Conductance at a device's source with its gate and drain held: gm + gmbs + gds."""
+    return abs(device["gm"]) + abs(device["gmbs"]) + device["gds"]
+
+
 def _cascode(main, cascode):
     """Output conductance of a device with a cascode on top."""
-    return cascode["gds"] * main["gds"] / (abs(cascode["gm"]) + abs(cascode["gmbs"]) + cascode["gds"] + main["gds"])
+    return cascode["gds"] * main["gds"] / (_whole(cascode) + main["gds"])
 
 
 def _gate(device):
@@ -150,8 +155,7 @@ def delivered(table, point, name):
     cascode = _over(table, table[name])
     if cascode is None:
         return abs(values["gm"])
-    top = point[cascode.name]
-    return abs(values["gm"]) / (1.0 + values["gds"] / (abs(top["gm"]) + abs(top["gmbs"]) + top["gds"]))
+    return abs(values["gm"]) / (1.0 + values["gds"] / _whole(point[cascode.name]))
 
 
 def node_capacitance(table, point, node, skip=()):
@@ -181,9 +185,8 @@ def node_conductance(table, point, node):
         elif under is not None and under.gate == node:
             # A diode through its cascode. Where the cascode is in triode (M9 and M10 at fs and 125 C) it
             # shorts the diode's drain to the node, and gds of the diode adds to its gm.
-            low, top = point[under.name], values
-            passing = abs(top["gm"]) + abs(top["gmbs"]) + top["gds"]
-            total += (abs(low["gm"]) + low["gds"] * top["gds"] / passing) / (1.0 + low["gds"] / passing)
+            low, passing = point[under.name], _whole(values)
+            total += (abs(low["gm"]) + low["gds"] * values["gds"] / passing) / (1.0 + low["gds"] / passing)
         elif under is not None:
             total += _cascode(point[under.name], values)
         else:
@@ -199,11 +202,8 @@ def parameters(point, table):
 
     # The sources X1 and X2 give way to the pair's current through the followers and shunts, so the pair
     # delivers a few % less than its gm
-    def total(name):
-        return abs(d[name]["gm"]) + abs(d[name]["gmbs"]) + d[name]["gds"]
-
-    give1 = 1.0 + total("M1") * d["M3"]["gds"] / (gm["M5"] * total("M3"))
-    give2 = 1.0 + total("M2") * d["M4"]["gds"] / (gm["M6"] * total("M4"))
+    give1 = 1.0 + _whole(d["M1"]) * d["M3"]["gds"] / (gm["M5"] * _whole(d["M3"]))
+    give2 = 1.0 + _whole(d["M2"]) * d["M4"]["gds"] / (gm["M6"] * _whole(d["M4"]))
 
     # EA: I_D2 up through M18 to M19, I_D1 down through M17 to M13 and M16 to M22. The pair's own
     # output conductance is part of each diode node.
